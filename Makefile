@@ -1,0 +1,72 @@
+# dalgrid: layouts, netlists and sign-off of the integrator and the preset array
+
+PDK_ROOT ?= /opt/pdk
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYLIB := build/pylib
+KLAYOUT := KLAYOUT_PATH=$(KIT_KLAYOUT) PDK=ihp-sg13g2 klayout -zz
+
+CELLS := cap_array
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BLOCKS := sc_integrator preset_sram
+SOURCES := $(wildcard dalgrid/*.py dalgrid/*/*.py blocks/*/*.py)
+
+# prints a stage's time after its recipe, and keeps the recipe's status
+timed = start=$$(date +%s); $(1); status=$$?; \
+	echo "stage $(2): $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; exit $$status
+
+.PHONY: all check setup views test signoff check-dummy-ring bit-weights clean
+.DELETE_ON_ERROR:
+
+all: views
+	@$(call timed,$(MAKE) --no-print-directory signoff,signoff)
+
+check: setup
+	@$(call timed,$(MAKE) --no-print-directory views,views)
+	@$(call timed,$(MAKE) --no-print-directory test,tests)
+	@$(MAKE) --no-print-directory all
+
+setup: $(VENV)/.done $(PYLIB)/.done
+
+# KLayout runs its own Python, so its packages go in a folder of the same Python version
+$(PYLIB)/.done:
+	mkdir -p build
+	echo 'import sys; print("%d.%d" % sys.version_info[:2])' > build/pyversion.py
+	version=$$(klayout -b -r build/pyversion.py) && test -n "$$version" && \
+		/usr/bin/python$$version -m pip install --quiet --no-cache-dir --target $(PYLIB) laygo2==0.6.9 matplotlib
+	touch $@
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+views: $(GDS) $(NETLISTS)
+
+build/gds/%.gds: blocks/sc_integrator/%.py $(SOURCES) $(PYLIB)/.done
+	mkdir -p build/gds
+	$(KLAYOUT) -r dalgrid/generate.py -rd view=layout -rd module=blocks.sc_integrator.$* -rd out=$@ -rd pylib=$(PYLIB)
+	test -s $@
+
+build/netlist/%.spice: blocks/sc_integrator/%.py $(SOURCES) $(VENV)/.done
+	mkdir -p build/netlist
+	$(PYTHON) -m dalgrid.generate netlist blocks.sc_integrator.$* $@
+
+test: $(VENV)/.done views
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+check-dummy-ring: build/gds/cap_array.gds
+	$(PYTHON) -m dalgrid.checks.dummy_ring build/gds/cap_array.gds
+
+# static bit weights of the array as Magic extracts it
+bit-weights: views $(VENV)/.done
+	signoff extract signoff/sc_integrator.toml cap_array
+	$(PYTHON) -m blocks.sc_integrator.bit_weights build/extracted/cap_array.spice
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,31 @@
+# dalgrid
+
+dalgrid is a Python library of grid-placed layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). Devices are placed and wired on laygo2 grids, and KLayout writes the layout with the kit's own SG13_dev PCells. Each cell has one generator, which writes both its SPICE netlist and its GDS, so the two views always carry the same sizes.
+
+The library is proved on two blocks: a trimmable switched-capacitor integrator (sc_integrator) and the 8 x 8 6T array that holds its eight trim presets (preset_sram). So far the integrator's unit-MIM array (cap_array) is drawn and signed off. doc/cap_array.md describes it.
+
+## Setting up and running
+
+On a fresh machine with the PDK in `$PDK_ROOT` (ihp-sg13g2) and KLayout, Magic, Netgen and ngspice on the PATH:
+
+    make          # build every layout and netlist, then sign off each block
+    make check    # the tests, then make
+
+`make` installs what it needs into build/: a venv for the tests and the netlist writer, and laygo2 with matplotlib for KLayout's own Python (its version is read from KLayout, then `pip install --target build/pylib`). CI runs `.ci/run`, which also installs the system packages it uses and prints the open items at the end.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool installed on the machine that the project needs but does not contain. `make` runs `signoff run signoff/NAME.toml` for each block. Only SIGNOFF PASS, the last line of its output, means a block is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell, view and fault not met or not built yet.
+
+The specification (signoff/*.limits.toml) is locked. It is copied in from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` each time the lock changes, and is never edited here.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| dalgrid/ | the library: tech, pcell, export, netlist, primitives, checks |
+| blocks/ | the generators of each block's cells |
+| views/ | committed netlists, written by the generators and held equal to the built ones |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| tests/ | unit tests, their cases and the fault patches |
+| doc/ | design notes and the design-review table |
