@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from blocks.sc_integrator import cap_array
-from dalgrid.checks.dummy_ring import LAYERS, VIAS
+from dalgrid.checks import dummy_ring
 from dalgrid.primitives.caparray import Plan
 
 ROOT = Path(__file__).parent.parent
@@ -19,30 +19,14 @@ def drawn_units(path):
     """{(row, col): (top-plate label, bottom-plate label)} of every MIM, traced through the metals."""
     layout = db.Layout()
     layout.read(str(path))
-    cell = layout.top_cell()
-    l2n = db.LayoutToNetlist(cell.name, layout.dbu)
-    regions = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
-        regions[name] = db.Region(db.RecursiveShapeIterator(layout, cell, index)) if index is not None else db.Region()
-        l2n.register(regions[name], name)
-    for name in ("TopMetal2", "TopMetal1", "MIM", "Metal5", "Metal4", "Metal3", "Metal2", "Metal1"):
-        l2n.connect(regions[name])
-    for upper, via, lower in VIAS:
-        l2n.connect(regions[upper], regions[via])
-        l2n.connect(regions[via], regions[lower])
-    for metal, (layer, datatype) in LABELS.items():
-        index = layout.find_layer(layer, datatype)
-        texts = db.Texts(db.RecursiveShapeIterator(layout, cell, index))
-        l2n.register(texts, metal + "_text")
-        l2n.connect(regions[metal], texts)
-    l2n.extract_netlist()
+    l2n, regions = dummy_ring.connectivity(layout, layout.top_cell(), LABELS)
 
     plan = Plan(cap_array.array())
+    first_x, first_y = plan.centre(0, 0)
     units = {}
     for polygon in regions["MIM"].merged().each():
         centre = polygon.bbox().center()
-        row, col = round((centre.y - plan.uy - 1300) / plan.py), round((centre.x - plan.ux - 1300) / plan.px)
+        row, col = round((centre.y - first_y) / plan.py), round((centre.x - first_x) / plan.px)
         top = l2n.probe_net(regions["MIM"], centre)
         bottom = l2n.probe_net(regions["Metal5"], centre)
         units[row, col] = (top.expanded_name(), bottom.expanded_name())

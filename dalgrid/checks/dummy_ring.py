@@ -107,7 +107,9 @@ def net_key(net):
     return None if net is None else net.cluster_id
 
 
-def extract_units(layout, cell):
+def connectivity(layout, cell, labels=None):
+    """Flat nets of the metals and vias from MIM up and from Metal5 down, named by the label
+    layers given as {metal: (layer, datatype)}."""
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)
@@ -115,10 +117,6 @@ def extract_units(layout, cell):
             regions[name] = db.Region()
         else:
             regions[name] = db.Region(db.RecursiveShapeIterator(layout, cell, index))
-
-    mims = regions["MIM"].merged()
-    if mims.is_empty():
-        return []
 
     # We extract flat on purpose. A hierarchical probe does not tell us the
     # instance path, so nets local to two unit instances would look like one.
@@ -130,7 +128,21 @@ def extract_units(layout, cell):
     for upper, via, lower in VIAS:
         l2n.connect(regions[upper], regions[via])
         l2n.connect(regions[via], regions[lower])
+    for metal, (layer, datatype) in (labels or {}).items():
+        index = layout.find_layer(layer, datatype)
+        if index is not None:
+            texts = db.Texts(db.RecursiveShapeIterator(layout, cell, index))
+            l2n.register(texts, metal + "_labels")
+            l2n.connect(regions[metal], texts)
     l2n.extract_netlist()
+    return l2n, regions
+
+
+def extract_units(layout, cell):
+    l2n, regions = connectivity(layout, cell)
+    mims = regions["MIM"].merged()
+    if mims.is_empty():
+        return []
 
     units = []
     for polygon in mims.each():

@@ -9,7 +9,6 @@ from dalgrid.tech import HORIZONTAL_PITCH, VERTICAL_PITCH
 # kit's cmim: Metal5 encloses MIM by 0.6 um, TopMetal1 sits 40 nm inside MIM
 PLATE_ENCLOSURE = 600
 PAD_INSET = 40
-TRACK_WIDTH = 200
 TOPMETAL1_SPACE = 1640
 METAL5_SPACE = 240
 
@@ -332,17 +331,15 @@ def check_centroids(errors, pitch):
 # layout
 
 STRIP_OVERLAP = 300
-BUS_TRACKS = range(1, 8)
 
 
 class Plan:
     """Where the array's parts go, in nm, with the origin at the bottom-left ring position.
 
-    Bottom plates reach Metal3 tracks inside their own column through a Via4-Via3 stack, and the
-    tracks leave the array at the bottom to one Metal4 line per net. A Metal4 strip on the dummy
-    net covers each gap between rows, so no bus wire is seen by a top plate. In an earlier draft
-    the buses ran on Metal4 across the column gaps and each bus picked up about 1 fF from CTOP and
-    SUM whatever its bit's size, which was worth 0.6 LSB of DNL at code 128.
+    Bottom plates reach Metal3 tracks inside their own column, and a Metal4 strip on the dummy
+    net covers each gap between rows, so no bus wire is seen by a top plate. Buses that crossed
+    the column gaps picked up about 1 fF each from CTOP and SUM, whatever the bit's size, which
+    cost 0.6 LSB of DNL at code 128.
     """
 
     def __init__(self, array):
@@ -355,6 +352,9 @@ class Plan:
         self.ux = (self.px - unit) // 2 // 5 * 5
         self.uy = (self.py - unit) // 2 // 5 * 5
         self.buses = list(array.bottom_nets)
+        low, _, high, _ = self.plate(0, 0)
+        self.bus_tracks = [track for track in range(self.px // VERTICAL_PITCH)
+                           if low <= self.track_x(0, track) - 200 and self.track_x(0, track) + 200 <= high]
         if len(array.top_nets) > 2:
             raise ValueError(f"at most two top-plate nets cross the array, not {array.top_nets}")
         self.column_tracks = [self._tracks(col) for col in range(array.cols)]
@@ -363,9 +363,9 @@ class Plan:
         nets = [net for net in self.buses
                 if any(self.array.cells[row][col] and self.array.groups[self.array.cells[row][col]].bottom == net
                        for row in range(self.array.rows))]
-        if len(nets) > len(BUS_TRACKS):
-            raise ValueError(f"column {col} needs {len(nets)} bus tracks, a column holds {len(BUS_TRACKS)}")
-        return {net: BUS_TRACKS[index] for index, net in enumerate(nets)}
+        if len(nets) > len(self.bus_tracks):
+            raise ValueError(f"column {col} needs {len(nets)} bus tracks, a column holds {len(self.bus_tracks)}")
+        return {net: self.bus_tracks[index] for index, net in enumerate(nets)}
 
     def pad(self, row, col):
         """TopMetal1 of the unit at a full position, as drawn by the PCell."""
@@ -453,7 +453,7 @@ def draw(array, tech, cell):
     def n(y):
         return y // (HORIZONTAL_PITCH // 2)
 
-    # dummy plates drop to the strip below them, active plates to their column's track
+    # dummy-net strips over the row gaps, joined on Metal3 at the left
     left, right = -2600, plan.full_cols * plan.px
     for row in range(plan.full_rows + 1):
         low, high = plan.strip(row)
@@ -462,6 +462,8 @@ def draw(array, tech, cell):
     top.append(rect("Metal3", -2400 + VERTICAL_PITCH // 2 - 100, plan.strip(0)[0], -2400 + VERTICAL_PITCH // 2 + 100,
                     plan.strip(plan.full_rows)[1]))
     top.append(pin("Metal4", array.dummy_net, left, plan.strip(0)[0], left + 1000, plan.strip(0)[1]))
+
+    # dummy plates drop to the strip below them, active plates to their column's track
     for row, col, name in array.positions():
         full_row, full_col = row + shift, col + shift
         cx, cy = plan.centre(full_row, full_col)
