@@ -1,5 +1,4 @@
-"""Write a cell's views from its generator module: `python -m dalgrid.generate netlist MODULE OUT`,
-or under `klayout -zz -r dalgrid/generate.py -rd view=layout -rd module=MODULE -rd out=OUT -rd pylib=DIR`."""
+"""A cell's netlist (in the venv) or layout (under klayout -zz -r, with -rd view, module, out, pylib)."""
 
 import importlib
 import os
