@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from dalgrid import netlist as spice
-from dalgrid.tech import HORIZONTAL_PITCH, VERTICAL_PITCH
+from dalgrid.tech import HORIZONTAL_PITCH, STACKS, VERTICAL_PITCH
 
 # kit's cmim: Metal5 encloses MIM by 0.6 um, TopMetal1 sits 40 nm inside MIM
 PLATE_ENCLOSURE = 600
@@ -353,8 +353,9 @@ class Plan:
         self.uy = (self.py - unit) // 2 // 5 * 5
         self.buses = list(array.bottom_nets)
         low, _, high, _ = self.plate(0, 0)
+        reach = STACKS["via34"][1]["Metal4"] // 2
         self.bus_tracks = [track for track in range(self.px // VERTICAL_PITCH)
-                           if low <= self.track_x(0, track) - 200 and self.track_x(0, track) + 200 <= high]
+                           if low <= self.track_x(0, track) - reach and self.track_x(0, track) + reach <= high]
         if len(array.top_nets) > 2:
             raise ValueError(f"at most two top-plate nets cross the array, not {array.top_nets}")
         self.column_tracks = [self._tracks(col) for col in range(array.cols)]
