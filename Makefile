@@ -7,7 +7,9 @@ PYTHON := $(VENV)/bin/python
 PYLIB := build/pylib
 KLAYOUT := KLAYOUT_PATH=$(KIT_KLAYOUT) PDK=ihp-sg13g2 klayout -zz
 
-CELLS := cap_array ota
+CELLS := cap_array ota switch_pairs top_switches clock sc_integrator
+LAYOUT_CELLS := $(CELLS)
+TRANSISTOR_CELLS := ota switch_pairs top_switches clock sc_integrator
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCKS := sc_integrator preset_sram
@@ -17,7 +19,7 @@ SOURCES := $(wildcard dalgrid/*.py dalgrid/*/*.py blocks/*/*.py)
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; exit $$status
 
-.PHONY: all check setup views test signoff check-dummy-ring check-guard-ring crossings ota-slew ota-op bit-weights clean
+.PHONY: all check setup views test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal crossings ota-slew clock-phases ota-op switch-table bit-weights clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -26,6 +28,7 @@ all: views
 check: setup
 	@$(call timed,$(MAKE) --no-print-directory views,views)
 	@$(call timed,$(MAKE) --no-print-directory test,tests)
+	@$(call timed,$(MAKE) --no-print-directory own-checks,own checks)
 	@$(MAKE) --no-print-directory all
 
 setup: $(VENV)/.done $(PYLIB)/.done
@@ -63,13 +66,30 @@ signoff: views
 check-dummy-ring: build/gds/cap_array.gds
 	$(PYTHON) -m dalgrid.checks.dummy_ring build/gds/cap_array.gds
 
-check-guard-ring: build/gds/ota.gds
-	$(PYTHON) -m dalgrid.checks.guard_ring build/gds/ota.gds
+check-guard-ring: $(TRANSISTOR_CELLS:%=build/gds/%.gds)
+	@status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.checks.guard_ring $$gds || status=1; done; exit $$status
 
-# the OTA's loop gain on its extracted netlist at ss, -40 C, 1.08 V and at ff, 125 C, 1.08 V
+# the project's own layout checks, which signoff does not make
+own-checks: check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal
+
+# every layout cell is checked, and the target fails if any of them fails
+check-substrate-tie: $(LAYOUT_CELLS:%=build/gds/%.gds)
+	@status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.checks.substrate_tie $$gds || status=1; done; exit $$status
+
+check-wide-metal: $(LAYOUT_CELLS:%=build/gds/%.gds)
+	@status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.checks.wide_metal $$gds || status=1; done; exit $$status
+
+# settling of the extracted integrator, and the OTA's loop gain, at the crossings of the
+# promised range: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, and the passives set
+# against the transistors (ss with bcs, ff with wcs)
+CROSSINGS := signoff/sc_integrator_crossings.toml
 crossings: views
-	signoff sim signoff/sc_integrator.toml ota_loop --corner ss_hot --at temp=-40
-	signoff sim signoff/sc_integrator.toml ota_loop --corner ff_cold --at temp=125 --at vdd=1.08
+	signoff sim $(CROSSINGS) settle --corner ss_hot --at temp=-40
+	signoff sim $(CROSSINGS) settle --corner ff_cold --at temp=125 --at vdd=1.08
+	signoff sim $(CROSSINGS) settle --corner ss_hot_bcs,ff_cold_wcs
+	signoff sim $(CROSSINGS) ota_loop --corner ss_hot --at temp=-40
+	signoff sim $(CROSSINGS) ota_loop --corner ff_cold --at temp=125 --at vdd=1.08
+	signoff sim $(CROSSINGS) ota_loop --corner ss_hot_bcs,ff_cold_wcs
 
 # the OTA's slew on its extracted netlist at the three corners and the two crossings
 ota-slew: views
@@ -77,9 +97,19 @@ ota-slew: views
 	signoff sim signoff/sc_integrator.toml ota_slew --corner ss_hot --at temp=-40
 	signoff sim signoff/sc_integrator.toml ota_slew --corner ff_cold --at temp=125 --at vdd=1.08
 
+# the clock's non-overlap and early lead on the extracted integrator at the three corners and the two crossings
+clock-phases: views
+	signoff sim signoff/sc_integrator.toml clock_phases --corner tt,ss_hot,ff_cold
+	signoff sim signoff/sc_integrator.toml clock_phases --corner ss_hot --at temp=-40
+	signoff sim signoff/sc_integrator.toml clock_phases --corner ff_cold --at temp=125 --at vdd=1.08
+
 # operating points of the OTA's schematic at the corners and crossings
 ota-op: build/netlist/ota.spice $(VENV)/.done
 	$(PYTHON) -m blocks.sc_integrator.ota_op build/netlist/ota.spice doc/ota_op.md --work build/ota_op
+
+# Ron and off leakage of the integrator's switches at ss, -40 C and at ss_hot
+switch-table: $(VENV)/.done
+	$(PYTHON) -m blocks.sc_integrator.switch_table doc/switches.md --work build/switch_table
 
 # static bit weights of the array as Magic extracts it
 bit-weights: views $(VENV)/.done

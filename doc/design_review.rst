@@ -34,7 +34,8 @@ First review
      - high
      - every multi-period bench starts each measurement from a reset output and prints out_min_v
        and out_max_v
-     - coef_sweep at ss_hot with a 3 mV offset patch. Not built (coef_sweep).
+     - settle and supply start from a reset period and print out_min_v and out_max_v (doc/sc_integrator.md).
+       The test named by the review, coef_sweep at ss_hot with a 3 mV offset patch, is not built.
    * - R3
      - the range bench read the leak of C1's charge, not the coefficient
      - medium
@@ -54,9 +55,9 @@ First review
      - high
      - the sink carries about 50 uA and the tail about 14.5 uA at tt, more than the 40 uA and
        11.5 uA of the budget
-     - the op study (doc/ota_op.md) gives the currents, and ota_slew gives the slew of both edges
-       (doc/ota.md). settle at every corner with steps of both signs, and its hand comparison, are
-       not built.
+     - settle on the extracted integrator in ``signoff run``: 124 / 143 / 108 ns at tt, ss_hot and
+       ff_cold, the falling step the worse at each. At tt the falling slope, 11.5 V/us, is 13 % under
+       I/(CL + Cc) = 13.3 V/us (doc/sc_integrator.md). Shown.
    * - R6
      - exchanging the phases of bit 0's switch is barely caught
      - medium
@@ -76,21 +77,27 @@ First review
    * - R9
      - the switches were sized at ss_hot only, while ss at -40 C is five times worse
      - high
-     - every switch is sized at ss, -40 C and 1.08 V
-     - ``make crossings`` with settle. Not built (switches); ``make crossings`` runs only ota_loop so far.
+     - every switch is sized at ss, -40 C and 1.08 V: the MSB pair 48 um a device (2.16 kOhm at its
+       worst level, 0.565 V), the top pair 50 um (doc/switches.md)
+     - ``make crossings`` runs settle on the extracted integrator: 132 ns at ss, -40 C, 1.08 V and
+       179 ns at ff, 125 C, 1.08 V (doc/sc_integrator.md). The loop-gain probe of the integrator in
+       phase 2 is ota_loop's phase-2 network with ideal capacitors, not the switched circuit.
    * - R10
      - the CI table could not hold the simulations it implied
      - high
      - fewer periods per bench, the table counted in core-minutes and rewritten from a measured period
-     - .ci/run prints each stage's minutes and is timed under ``taskset -c 0,1`` in each issue that
-       changes it. The table is rewritten once the whole integrator is extracted (not yet).
+     - one period of the extracted integrator costs 2.9 s of one core at a 1 ns step and 1.2 s at
+       10 ns, and doc/ci_budget.md is rewritten from it. .ci/run prints each stage's minutes and is
+       timed under ``taskset -c 0,1``. Shown for the benches built so far.
    * - R11
      - a fault that leaves a bench with no figure is no catch
      - medium
      - every bench prints every figure, also when the circuit misbehaves
      - ota_loop guards each crossover measure; tests/test_loop_probe.py runs the probe on loops that
        never cross 1 and on positive feedback and reads the failing figures (crossover 0, margin
-       -999). settle on comp_cap_opened is not built.
+       -999). The fault comp_cap_opened is caught by spec:settling in ``signoff run``, with 250 ns
+       printed at all three corners. benches/settle.py prints the whole phase when OUT never stays
+       in the band (tests/test_settle.py). Shown.
 
 Second review
 -------------
@@ -108,8 +115,10 @@ Second review
      - the crossings ran a bench with no switch and no array in it
      - medium
      - ``make crossings`` runs settle and coef_bits for sc_integrator and pattern for preset_sram
-     - ``make crossings`` runs ota_loop at both temperature crossings now (doc/ota.md); settle,
-       coef_bits and pattern are not built, and the crossings rows of signoff/pending stay open.
+     - ``make crossings`` runs settle and ota_loop on the extracted integrator at ss, -40 C and ff,
+       125 C (both 1.08 V) and with the passives set against the transistors (ss with bcs, ff with
+       wcs). Every settle figure meets 200 ns, the least margin 21 ns at ff, 125 C
+       (doc/sc_integrator.md). coef_bits and pattern are not built, so the crossings rows stay open.
    * - S2
      - a lopsided output range passed the 0.6 Vpp row
      - medium
@@ -172,9 +181,8 @@ Review of the preset array change
 Review of the OTA and pattern changes
 -------------------------------------
 
-The OTA (doc/ota.md) covers V1, W1, W2 and W5, and its share of R3, R5 and R11: the gain at the
-ends of the output range, the currents behind the slew, and figures that a broken loop still prints.
-The integrator's benches cover the rest of those three.
+The OTA (doc/ota.md) covers V1, W1 and W5, and its share of R3: the gain at the ends of the output
+range. The integrator's settle and supply benches (doc/sc_integrator.md) cover R5, R11 and W2.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +212,8 @@ The integrator's benches cover the rest of those three.
      - a stacked diode on IBIAS takes the bias generator's headroom
      - medium
      - IBIAS stays on the single mirror diode, and the benches feed it through a PMOS mirror from VDD
-     - ota_loop, ota_slew and the op study feed IBIAS through a PMOS mirror; the pin sits at
-       0.307 V to 0.317 V at the corners (doc/ota_op.md). Shown for the OTA; the integrator's benches
-       are not built.
+     - ota_loop, ota_slew, settle, supply and the op study feed IBIAS through a PMOS mirror; the pin
+       sits at 0.307 V to 0.317 V at the corners (doc/ota_op.md). Shown.
    * - W3
      - the split threshold and the SAE delay were checked only from below
      - medium
@@ -223,4 +230,5 @@ The integrator's benches cover the rest of those three.
      - the crossover is held at 7.5 MHz or more at ss_hot after extraction; the phase margin is
        raised by gm2 (a 216/0.5 um output device) and a 10 kOhm nulling resistor, with Cc at 0.49 pF
      - crossover_mhz of ota_loop: 8.96 MHz at ss_hot on the extracted OTA, phase margin 63.4 degrees
-       or more at the three corners. settle at every corner and crossing is not built.
+       or more at the three corners. settle meets 200 ns at every corner and crossing
+       (doc/sc_integrator.md). Shown.

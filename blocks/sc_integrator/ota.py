@@ -158,6 +158,11 @@ class Plan:
 
 
 def layout(tech):
+    return draw()[0]
+
+
+def draw():
+    """The OTA's designs, and where its port tracks lie: {net: (y, x of the left end)}."""
     from laygo2.object.database import Design
     from laygo2.object.physical import Pin, Rect
     from laygo2.object.template import NativeInstanceTemplate
@@ -313,4 +318,5 @@ def layout(tech):
     router.append_to(top)
 
     designs.append(top)
-    return designs
+    ports = {net: (track_y[net], min(router.nets[net].drops + router.nets[net].taps)) for net in ("VCM", "OUT", "IBIAS", "VDD", "VSS")}
+    return designs, ports, plan

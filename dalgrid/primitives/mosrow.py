@@ -89,11 +89,12 @@ class MosRow:
     LEAST_DUMMY_LENGTH (0.4 um) or more. Lengths and widths are in nm, as is every coordinate:
     x = 0 is the left edge of the first Activ. After construction the row holds
     fingers (Finger, left to right, dummies included), breaks (index of each finger followed by
-    a diffusion break), straps ({net: Strap}), bbox (x0, y0, x1, y1 over Activ, poly, Metal1,
+    a diffusion break), straps ({net: Strap}, each at least strap_nm long, so that a narrow row
+    still has room for a Metal3 column per net), bbox (x0, y0, x1, y1 over Activ, poly, Metal1,
     Metal2 and the PMOS pSD) and rects (its own shapes, beside the PCells).
     """
 
-    def __init__(self, kind, length_nm, width_nm, fingers, devices, body, dummies=1):
+    def __init__(self, kind, length_nm, width_nm, fingers, devices, body, dummies=1, strap_nm=0):
         if kind not in MODELS:
             raise ValueError(f"kind {kind!r}: nmos or pmos")
         pcell.check_finger(width_nm, length_nm)
@@ -117,7 +118,9 @@ class MosRow:
         unused = [name for name in self.devices if name not in fingers]
         if unused:
             raise ValueError(f"devices {unused} have no finger")
-        self.body, self.dummies = body, dummies
+        if isinstance(strap_nm, bool) or not isinstance(strap_nm, int) or strap_nm < 0:
+            raise ValueError(f"the least strap length is a whole number of nm, not {strap_nm!r}")
+        self.body, self.dummies, self.strap_nm = body, dummies, strap_nm
         self.pitch = pcell.gate_pitch(length_nm)
         self.span = pcell.COLUMN + self.pitch
 
@@ -251,7 +254,7 @@ class MosRow:
         self.straps = {}
         track = HORIZONTAL_PITCH
         ya, w = self.activ_y, self.width
-        left, right = 0, self.fingers[-1].x + self.span
+        left, right = 0, max(self.fingers[-1].x + self.span, self.strap_nm)
 
         # PCell shapes, for the outline and the tests
         geometry = pcell.finger_geometry(w, self.length)

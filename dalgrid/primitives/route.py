@@ -18,6 +18,7 @@ LEAST_LENGTH = -(-LEAST_AREA // WIDTH)
 class Net:
     name: str
     track: int = None                                 # y of the Metal4 track
+    span: tuple = None                                # x0, x1 the track may take, None for any
     drops: list = field(default_factory=list)         # x of each vertical that lands on the track
     taps: list = field(default_factory=list)          # x where the track only needs to pass
 
@@ -42,13 +43,21 @@ class Router:
     def net(self, name):
         return self.nets.setdefault(name, Net(name))
 
-    def track(self, name, y):
+    def track(self, name, y, span=None):
+        """The net's Metal4 track at height y. Tracks of two nets may share a height when both
+        have a span (x0, x1) and the spans lie apart by the metal space."""
         if y % 5:
             raise ValueError(f"track of {name} at {y} nm is off the 5 nm grid")
+        if span is not None and not span[0] < span[1]:
+            raise ValueError(f"track of {name}: the span {span} is empty")
         for other, at in self.used_tracks.items():
-            if other != name and abs(at - y) < WIDTH + SPACE:
+            if other == name or abs(at - y) >= WIDTH + SPACE:
+                continue
+            theirs = self.nets[other].span
+            if span is None or theirs is None or not (span[1] + SPACE <= theirs[0] or theirs[1] + SPACE <= span[0]):
                 raise ValueError(f"tracks of {name} and {other} at {y} and {at} nm are closer than one pitch")
         self.net(name).track = y
+        self.net(name).span = None if span is None else tuple(span)
         self.used_tracks[name] = y
 
     def _free(self, x, y0, y1):
@@ -98,6 +107,30 @@ class Router:
             net.drops.append(x)
         return x
 
+    def riser(self, name, segments, reach=(), prefer=None):
+        """One Metal3 vertical through several Metal2 segments [(x0, x1, y)] of one net, with
+        Via2 on each, up or down to every height in `reach` as well. It lands on the net's
+        track with Via3 when the net has one. Returns the column's x."""
+        net = self.net(name)
+        x0 = max(segment[0] for segment in segments)
+        x1 = min(segment[1] for segment in segments)
+        heights = [segment[2] for segment in segments] + list(reach)
+        if net.track is not None:
+            heights.append(net.track)
+        y_from, y_to = min(heights), max(heights)
+        x = self.column_near(x0, x1, y_from, y_to, prefer)
+        if x is None:
+            raise ValueError(f"net {name}: no free Metal3 column over {x0}..{x1} from {y_from} to {y_to} nm")
+        low, high = self._extent(y_from, y_to)
+        self._claim(x, low, high, name)
+        self.rects.append(("Metal3", (x - WIDTH // 2, low, x + WIDTH // 2, high)))
+        for segment in segments:
+            self.via("Via2", x, segment[2])
+        if net.track is not None:
+            self.via("Via3", x, net.track)
+            net.drops.append(x)
+        return x
+
     def pass_through(self, name, x):
         """The net's track must reach x, where something else lands on it."""
         self.net(name).taps.append(x)
@@ -123,6 +156,8 @@ class Router:
             if x1 - x0 < LEAST_LENGTH:
                 grow = (LEAST_LENGTH - (x1 - x0) + 9) // 10 * 5
                 x0, x1 = x0 - grow, x1 + grow
+            if net.span is not None and (x0 < net.span[0] or x1 > net.span[1]):
+                raise ValueError(f"the track of {net.name} runs {x0}..{x1}, outside its span {net.span}")
             self.rects.append(("Metal4", (x0, net.track - WIDTH // 2, x1, net.track + WIDTH // 2)))
         return self.rects
 
@@ -134,6 +169,22 @@ class Router:
         for layer, name, (x0, y0, x1, y1) in self.labels:
             design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=name))
         return design
+
+
+def pack(spans, space=SPACE):
+    """Slots for spans {net: (x0, x1)}, left edge first, so that spans in one slot lie apart
+    by `space`. Returns {net: slot}, slot 0 first."""
+    ends, slots = [], {}
+    for name, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for slot, end in enumerate(ends):
+            if end + space <= x0:
+                ends[slot] = x1
+                slots[name] = slot
+                break
+        else:
+            slots[name] = len(ends)
+            ends.append(x1)
+    return slots
 
 
 def on_grid(y, pitch=HORIZONTAL_PITCH):

@@ -1,0 +1,62 @@
+"""The top-plate switch pair beside the OTA, and the reset switch across C2."""
+
+from dalgrid import netlist as spice
+from dalgrid.primitives.mosrow import MosRow
+from dalgrid.primitives.switch import SwitchPair
+
+CELL = "top_switches"
+PORTS = ["CTOP", "SUM", "VCM", "OUT", "PH1E", "PH1EB", "PH2E", "PH2EB", "RST", "VDD", "VSS"]
+
+# CTOP to VCM in phase 1 and to SUM in phase 2, sized by settle at ss, -40 C and 1.08 V
+TOP = (5000, 10)
+RESET = (2500, 2)
+LENGTH = 130
+INVERTER = (1000, 2000)
+
+
+def top_pair():
+    sides = [("VCM", "PH1E", "PH1EB"), ("SUM", "PH2E", "PH2EB")]
+    return SwitchPair("CTOP", sides, TOP[0], TOP[1], LENGTH)
+
+
+def reset_rows():
+    width, fingers = RESET
+    rows = {
+        "reset_n": ("nmos", width, ["NR"] * fingers + ["NI"], {"NR": ("SUM", "RST", "OUT"), "NI": ("RSTB", "RST", "VSS")}),
+        "reset_p": ("pmos", width, ["PR"] * fingers + ["PI"], {"PR": ("SUM", "RSTB", "OUT"), "PI": ("RSTB", "RST", "VDD")}),
+    }
+    built = {}
+    for name, (kind, finger, fingers, devices) in rows.items():
+        body = "VSS" if kind == "nmos" else "VDD"
+        built[name] = MosRow(kind, LENGTH, finger, fingers, devices, body, dummies=0)
+    return built
+
+
+def netlist(source):
+    circuit = spice.Subckt(CELL, PORTS, source=source)
+    top_pair().add_to(circuit, "T")
+    for row in reset_rows().values():
+        row.add_to(circuit)
+    return circuit
+
+
+# layout
+
+RESET_STRAP = 3400
+
+
+def strip():
+    from dalgrid.primitives.strip import Strip
+
+    pair = top_pair()
+    reset = reset_rows()
+    for name, row in reset.items():
+        fingers = [finger.owner for finger in row.fingers if finger.owner]
+        reset[name] = MosRow(row.kind, row.length, row.width, fingers, row.devices, row.body, dummies=0, strap_nm=RESET_STRAP)
+    columns = [("reset", reset["reset_n"], reset["reset_p"]), ("top", pair.nmos, pair.pmos)]
+    exits = [("SUM", "top", "down"), ("CTOP", "top", "down")]
+    return Strip(columns, ["VCM", "OUT", "PH1E", "PH1EB", "PH2E", "PH2EB", "RST"], exits)
+
+
+def layout(tech):
+    return strip().designs(CELL)
