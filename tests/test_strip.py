@@ -131,3 +131,18 @@ def test_strip_refuses_a_row_too_narrow_for_its_risers():
     narrow = inverter("I1", "A", "Y", strap=0)
     with pytest.raises(ValueError, match="no free Metal3 column"):
         Strip([("one", *narrow), ("two", *inverter("I2", "A", "Y", strap=0))], ["A", "Y"])
+
+
+def test_rows_on_another_body_get_a_ring_of_their_own():
+    first = inverter("I1", "A", "M")
+    pair = SwitchPair("P", [("A", "GA", "GAB"), ("M", "GB", "GBB")], 2000, 2, pmos_body="VCM")
+    strip = Strip([("one", *first), ("two", pair.nmos, pair.pmos)], ["A", "M", "VCM"])
+    assert [ring.net for ring in strip.ntaps] == ["VDD", "VCM"]
+    vdd, vcm = strip.ntaps
+    # the wells sit at the ring's outer box, and NW.b1 asks 1.8 um between wells of two nets
+    assert vcm.outer[0] - vdd.outer[2] >= 1800
+    for name, ring in (("one_p", vdd), ("two_p", vcm)):
+        x, _ = strip.place[name]
+        box = strip.rows[name].bbox
+        assert ring.box[0] <= x + box[0] and x + box[2] <= ring.box[2]
+    assert strip.ptap.box[0] <= 0 and strip.ptap.box[2] >= vcm.box[2] - 2000

@@ -15,8 +15,12 @@ INVERTER = (1000, 2000)
 
 
 def top_pair():
+    """The PMOS sit in an NWell of their own on VCM. Every terminal of the pair stays near
+    0.6 V, and a well on VDD reverse-biased their junctions on SUM and CTOP by 0.5 V: at ff,
+    125 C and 1.08 V that leakage drifted OUT through phase 2 and held settling at 163 ns in
+    the schematic, against 114 ns with the well on VCM."""
     sides = [("VCM", "PH1E", "PH1EB"), ("SUM", "PH2E", "PH2EB")]
-    return SwitchPair("CTOP", sides, TOP[0], TOP[1], LENGTH)
+    return SwitchPair("CTOP", sides, TOP[0], TOP[1], LENGTH, pmos_body="VCM")
 
 
 def reset_rows():

@@ -17,6 +17,7 @@ CHANNEL_MARGIN = 2 * HORIZONTAL_PITCH
 TRACK_PITCH = HORIZONTAL_PITCH
 SUPPLY_PAD = 1200
 SUPPLY_ROOM = 2 * SUPPLY_PAD + SIDE_GAP   # free of rows at the left end of each ring
+WELL_GAP = 4000                           # two rings and NW.b1 between NWells on different nets
 
 
 def up(value, grid):
@@ -55,9 +56,18 @@ class Strip:
     # placement
 
     def _place_x(self):
+        """Columns left to right. PMOS rows on another body net than the column before get an
+        ntap ring of their own, so each well group starts with a gap and its own supply room."""
         x, place = SUPPLY_ROOM, {}
+        self.wells = []
         for name, nmos, pmos in self.columns:
             rows = [row for row in (nmos, pmos) if row is not None]
+            if pmos is not None and (not self.wells or self.wells[-1][0] != pmos.body):
+                if self.wells:
+                    x += WELL_GAP + SUPPLY_ROOM
+                self.wells.append((pmos.body, x - SUPPLY_ROOM, []))
+            if pmos is not None:
+                self.wells[-1][2].append(f"{name}_p")
             dx = up(x - min(row.bbox[0] for row in rows), VERTICAL_PITCH)
             for suffix, row in (("_n", nmos), ("_p", pmos)):
                 if row is not None:
@@ -65,10 +75,10 @@ class Strip:
             x = dx + max(row.bbox[2] for row in rows) + SIDE_GAP
         return place
 
-    def _ring(self, kind, net, names, dx_of, floor):
+    def _ring(self, kind, net, names, dx_of, floor, left=0):
         boxes = [moved(self.rows[name].bbox, dx_of[name], 0) for name in names]
         inside = union(boxes)
-        inside = (0, inside[1], inside[2], inside[3])
+        inside = (left, inside[1], inside[2], inside[3])
         probe = GuardRing(kind, inside, net)
         dy = up(floor - probe.outer[1], HORIZONTAL_PITCH)
         ring = GuardRing(kind, moved(inside, 0, dy), net)
@@ -87,11 +97,12 @@ class Strip:
         self.slots = pack(self.spans)
         count = len(self.edge_nets) + 2 + (max(self.slots.values()) + 1 if self.slots else 0)
 
-        self.ntap = self._ring("ntap", "VDD", pmos, dx_of, 0) if pmos else None
-        floor = self.ntap.outer[3] if self.ntap else 0
+        self.ntaps = [self._ring("ntap", net, names, dx_of, 0, left) for net, left, names in self.wells]
+        self.ntap = self.ntaps[0] if self.ntaps else None
+        floor = max((ring.outer[3] for ring in self.ntaps), default=0)
         self.channel = (floor + CHANNEL_MARGIN, floor + CHANNEL_MARGIN + (count - 1) * TRACK_PITCH)
         self.ptap = self._ring("ptap", "VSS", nmos, dx_of, self.channel[1] + CHANNEL_MARGIN) if nmos else None
-        rings = [ring.outer for ring in (self.ntap, self.ptap) if ring]
+        rings = [ring.outer for ring in self.ntaps + [self.ptap] if ring]
         outer = union(rings)
         self.bbox = (0, 0, max(outer[2], self.least_width), outer[3])
 
@@ -151,7 +162,7 @@ class Strip:
 
         # supplies: a Metal2 pad on the channel side of each ring, through Via1 to its Metal1
         self.supply_pads = []
-        for ring, side in ((self.ntap, "top"), (self.ptap, "bottom")):
+        for ring, side in [(ring, "top") for ring in self.ntaps] + [(self.ptap, "bottom")]:
             if ring is None:
                 continue
             (ax0, ay0, ax1, ay1), (ix0, iy0, ix1, iy1) = ring.metal1
@@ -190,7 +201,7 @@ class Strip:
             instance = NativeInstanceTemplate(libname=libname, cellname=f"{cell}_{name}").generate(name=name.upper())
             instance.xy = list(self.place[name])
             top.append(instance)
-        for ring in (self.ntap, self.ptap):
+        for ring in self.ntaps + [self.ptap]:
             if ring is not None:
                 ring.append_to(top)
         for layer, (x0, y0, x1, y1) in self.supply_pads:

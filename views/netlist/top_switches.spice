@@ -3,8 +3,8 @@
 .subckt top_switches CTOP SUM VCM OUT PH1E PH1EB PH2E PH2EB RST VDD VSS
 XTNA CTOP PH1E VCM VSS sg13_lv_nmos w=50u l=0.13u ng=10
 XTNB CTOP PH2E SUM VSS sg13_lv_nmos w=50u l=0.13u ng=10
-XTPA CTOP PH1EB VCM VDD sg13_lv_pmos w=50u l=0.13u ng=10
-XTPB CTOP PH2EB SUM VDD sg13_lv_pmos w=50u l=0.13u ng=10
+XTPA CTOP PH1EB VCM VCM sg13_lv_pmos w=50u l=0.13u ng=10
+XTPB CTOP PH2EB SUM VCM sg13_lv_pmos w=50u l=0.13u ng=10
 XNR SUM RST OUT VSS sg13_lv_nmos w=5u l=0.13u ng=2
 XNI RSTB RST VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XPR SUM RSTB OUT VDD sg13_lv_pmos w=5u l=0.13u ng=2
