@@ -55,8 +55,8 @@ First review
      - high
      - the sink carries about 50 uA and the tail about 14.5 uA at tt, more than the 40 uA and
        11.5 uA of the budget
-     - settle on the extracted integrator in ``signoff run``: 124 / 143 / 108 ns at tt, ss_hot and
-       ff_cold, the falling step the worse at each. At tt the falling slope, 11.5 V/us, is 13 % under
+     - settle on the extracted integrator in ``signoff run``: 124 / 135 / 108 ns at tt, ss_hot and
+       ff_cold, the falling step the worse at each. At tt the falling slope, 11.5 V/us, is 14 % under
        I/(CL + Cc) = 13.3 V/us (doc/sc_integrator.md). Shown.
    * - R6
      - exchanging the phases of bit 0's switch is barely caught
@@ -79,8 +79,8 @@ First review
      - high
      - every switch is sized at ss, -40 C and 1.08 V: the MSB pair 48 um a device (2.16 kOhm at its
        worst level, 0.565 V), the top pair 50 um (doc/switches.md)
-     - ``make crossings`` runs settle on the extracted integrator: 132 ns at ss, -40 C, 1.08 V and
-       179 ns at ff, 125 C, 1.08 V (doc/sc_integrator.md). The loop-gain probe of the integrator in
+     - ``make crossings`` runs settle on the extracted integrator: 124 ns at ss, -40 C, 1.08 V and
+       149 ns at ff, 125 C, 1.08 V (doc/sc_integrator.md). The loop-gain probe of the integrator in
        phase 2 is ota_loop's phase-2 network with ideal capacitors, not the switched circuit.
    * - R10
      - the CI table could not hold the simulations it implied
@@ -117,7 +117,7 @@ Second review
      - ``make crossings`` runs settle and coef_bits for sc_integrator and pattern for preset_sram
      - ``make crossings`` runs settle and ota_loop on the extracted integrator at ss, -40 C and ff,
        125 C (both 1.08 V) and with the passives set against the transistors (ss with bcs, ff with
-       wcs). Every settle figure meets 200 ns, the least margin 21 ns at ff, 125 C
+       wcs). Every settle figure meets 200 ns, the least margin 38 ns at ss with bcs passives
        (doc/sc_integrator.md). coef_bits and pattern are not built, so the crossings rows stay open.
    * - S2
      - a lopsided output range passed the 0.6 Vpp row

@@ -60,6 +60,7 @@ class Switch:
     finger_nm: int
     fingers: int
     length_nm: int
+    well: str = "vdd"
 
     @property
     def width_um(self):
@@ -73,7 +74,7 @@ class Switch:
 def switches():
     bits = sorted(switch_pairs.SWITCHES, reverse=True)
     found = [Switch(f"bit {bit}", *switch_pairs.SWITCHES[bit], switch_pairs.LENGTH) for bit in bits]
-    found.append(Switch("top", *top_switches.TOP, top_switches.LENGTH))
+    found.append(Switch("top", *top_switches.TOP, top_switches.LENGTH, well="vcm"))
     found.append(Switch("reset", *top_switches.RESET, top_switches.LENGTH))
     return found
 
@@ -86,7 +87,7 @@ def gate(switch, a, b, suffix=""):
     """One transmission gate from a to b, switched on."""
     size = f"w={switch.width_um:g}u l={switch.length_nm / 1000:g}u ng={switch.fingers}"
     return [f"xn{switch.node}{suffix} {a} vdd {b} 0 sg13_lv_nmos {size}",
-            f"xp{switch.node}{suffix} {a} 0 {b} vdd sg13_lv_pmos {size}"]
+            f"xp{switch.node}{suffix} {a} 0 {b} {switch.well} sg13_lv_pmos {size}"]
 
 
 # decks
@@ -98,6 +99,7 @@ def ron_deck(condition, chosen):
              f".temp {celsius:g}",
              "",
              f"vdd vdd 0 {SUPPLY:g}",
+             f"vvcm vcm 0 {VCM:g}",
              f"vlevel level 0 {VCM:g}",
              f"vdiff high level {DIFFERENCE / 2:g}"]
     for switch in chosen:
@@ -125,7 +127,7 @@ def leakage_deck():
 
     # the same devices as XTNB, XTPB, XNR and XPR, each on its own SUM source
     parts = {"top NMOS": f"vcm 0 {{node}} 0 sg13_lv_nmos {sizes[top]}",
-             "top PMOS": f"vcm vdd {{node}} vdd sg13_lv_pmos {sizes[top]}",
+             "top PMOS": f"vcm vdd {{node}} {top.well} sg13_lv_pmos {sizes[top]}",
              "reset NMOS": f"{{node}} 0 out 0 sg13_lv_nmos {sizes[reset]}",
              "reset PMOS": f"{{node}} vdd out vdd sg13_lv_pmos {sizes[reset]}"}
     separate = []
@@ -437,7 +439,8 @@ def report(out_path, command, results):
         "## On-resistance",
         "",
         f"Ron is the small-signal resistance of one gate that is switched on (NMOS gate at {SUPPLY:g} V, PMOS gate "
-        f"at 0 V, bodies at VSS and VDD = {SUPPLY:g} V) with both terminals at the level. One terminal is held at "
+        f"at 0 V, bodies at VSS and VDD = {SUPPLY:g} V, but the top pair's PMOS in their well on VCM = {VCM:g} V) "
+        "with both terminals at the level. One terminal is held at "
         "the level and the other at the level + 0.5 mV and then - 0.5 mV, and Ron is the 1 mV over the change of "
         "current, so the junction leakage of the terminals cancels. The level is swept from "
         f"{SWEEP_START:g} to {SWEEP_STOP:g} V in {SWEEP_STEP * 1e3:g} mV steps, and the worst column gives the "

@@ -44,7 +44,21 @@ timing on the extracted layout is in doc/clock.md.
 Every switch is a transmission gate with equal NMOS and PMOS widths and L = 0.13 um, sized at ss,
 -40 C and 1.08 V (doc/switches.md). The MSB pair is 48 um a device, because the 35 um of the plan
 gave 2.9 kOhm at its worst level (0.57 V), over the 2.2 kOhm that settles its 1.35 pF in 3 ns.
-Each lower bit takes half, down to 1 um. The top pair is 50 um a device and the reset switch 5 um.
+Each lower bit takes half, down to 1 um. The top pair is 50 um a device, with its PMOS in an NWell
+on VCM (see Results), and the reset switch 5 um.
+
+The top pair's size was checked by settle at the crossings on the schematic, with the pair's
+width changed in copies of the netlist (`signoff sim --schematic` on scratch configurations that
+are not kept). With the well on VCM the pair is no longer what limits settling:
+
+| top pair, um a device | ss, -40 C, 1.08 V (ns) | ff, 125 C, 1.08 V (ns) |
+|---|---|---|
+| 25 | 108.0 | 112.6 |
+| 50 | 106.8 | 114.2 |
+| 100 | 106.9 | 101.5 |
+
+We kept 50 um, which leaves room for the wiring that extraction adds to CTOP. A smaller pair would
+take about 50 fF of junction capacitance off SUM.
 
 ## Floor plan
 
@@ -80,21 +94,26 @@ to 0.9 V (VIN = 0.3 V) and falls from 0.6 V to 0.3 V (VIN = 0.9 V).
 
 | run | t_settle (ns) | rising step (ns) | falling step (ns) | OUT min / max (V) | falling slope (V/us) |
 |---|---|---|---|---|---|
-| tt | 124.0 | 65.6 | 124.0 | 0.172 / 0.943 | 11.51 |
-| ss_hot | 143.5 | 124.3 | 143.5 | 0.210 / 0.936 | 10.80 |
-| ff_cold | 108.0 | 57.7 | 108.0 | 0.149 / 0.943 | 12.15 |
-| ss, -40 C, 1.08 V | 132.3 | 97.4 | 132.3 | 0.185 / 0.930 | 10.55 |
-| ff, 125 C, 1.08 V | 179.2 | 159.5 | 179.2 | 0.204 / 0.939 | 12.27 |
-| ss, 125 C, 1.08 V, bcs passives | 154.8 | 151.1 | 154.8 | 0.203 / 0.937 | 11.59 |
-| ff, -40 C, 1.32 V, wcs passives | 106.8 | 73.9 | 106.8 | 0.157 / 0.942 | 11.12 |
+| tt | 124.5 | 66.0 | 124.5 | 0.172 / 0.943 | 11.50 |
+| ss_hot | 135.3 | 80.9 | 135.3 | 0.209 / 0.936 | 10.78 |
+| ff_cold | 108.1 | 57.6 | 108.1 | 0.150 / 0.944 | 12.15 |
+| ss, -40 C, 1.08 V | 123.6 | 85.5 | 123.6 | 0.171 / 0.927 | 10.41 |
+| ff, 125 C, 1.08 V | 148.8 | 98.9 | 148.8 | 0.204 / 0.941 | 12.25 |
+| ss, 125 C, 1.08 V, bcs passives | 162.4 | 109.7 | 162.4 | 0.202 / 0.937 | 11.57 |
+| ff, -40 C, 1.32 V, wcs passives | 106.8 | 73.8 | 106.8 | 0.157 / 0.943 | 11.11 |
 
-The limit is 200 ns. The falling step is the slower at every point. It starts with a kick of
-about 0.15 V the wrong way through C2 and undershoots its final value by about 0.13 V at tt, so
-OUT touches 0.15 V to 0.21 V for a few tens of nanoseconds. The ff, 125 C point is the tightest.
-There OUT does not ring but drifts through the whole of phase 2, because the junctions of the
-top-plate pair leak into SUM (about 2.6 nA at ss_hot with the pair off, doc/switches.md, and more
-at ff and 125 C with it on), and a drift of 0.3 mV over the last 80 ns of the phase holds the last
-exit late.
+The limit is 200 ns, and the least margin is 38 ns (ss with bcs passives). The falling step is
+the slower at every point. It starts with a kick of about 0.15 V the wrong way through C2 and
+undershoots its final value by about 0.13 V at tt, so OUT touches 0.15 V to 0.21 V for a few tens
+of nanoseconds.
+
+The top-plate pair's PMOS sit in an NWell of their own on VCM. With that well on VDD, their
+junctions on SUM and CTOP were reverse-biased by about 0.5 V and leaked 2.6 nA into SUM at ss_hot
+with the pair off (0.23 nA now, doc/switches.md), and more with it on at ff and 125 C. OUT then
+drifted through the whole of phase 2, and the last exit from the band came at 179 ns at the ff,
+125 C crossing. The well on VCM brought that point to 149 ns and the ss, -40 C crossing from 132 ns
+to 124 ns, because the PMOS lose their body effect. The ss crossing with bcs passives moved the
+other way, from 155 ns to 162 ns, in its falling step.
 
 The loop gain at the crossings, from the same run: 74.5 dB, 14.2 MHz and 74.8 degrees at ss, -40 C;
 67.7 dB, 10.9 MHz and 62.3 degrees at ff, 125 C; 70.1 dB, 9.96 MHz and 63.1 degrees at ss with bcs;
@@ -107,9 +126,9 @@ a source of its own.
 
 | corner | idd (uA) |
 |---|---|
-| tt | 74.93 |
-| ss_hot | 74.85 |
-| ff_cold | 76.20 |
+| tt | 75.60 |
+| ss_hot | 75.81 |
+| ff_cold | 76.95 |
 
 The limit is 150 uA.
 
@@ -120,15 +139,15 @@ in doc/ota_op.md) discharges the load and Cc. The load in phase 2 is the externa
 (2.70 pF) in series with C1 and the parasitics on SUM and CTOP (2.69 pF + 0.71 pF of wiring in the
 extraction + about 0.15 pF of switch junctions, so 3.55 pF), which is 1.53 pF, the 0.73 pF of
 extracted wiring on OUT and about 0.06 pF of the output devices' drains. With Cc = 0.49 pF,
-CL + Cc = 3.81 pF and I/(CL + Cc) = 13.3 V/us. The bench reads 11.51 V/us between 20 % and 80 % of
-the step, 13 % lower, within the 20 % that the review asks. The sink's current falls as its
+CL + Cc = 3.81 pF and I/(CL + Cc) = 13.3 V/us. The bench reads 11.50 V/us between 20 % and 80 % of
+the step, 14 % lower, within the 20 % that the review asks. The sink's current falls as its
 drain falls through the step, which accounts for part of the gap.
 
 **Supply current at tt.** The OTA with IBIAS draws 72.3 uA in its operating point at tt
 (doc/ota_op.md). The switching adds the gates of the switches: 586 um of gate width at about
 2.4 fF/um is 1.4 pF, charged once a period, so 1.4 pF x 1.2 V x 2 MHz = 3.4 uA. The sum, 75.7 uA,
-is 1.0 % above the 74.93 uA of the bench, and the bias currents alone are 3.5 % under it, both
-within the 10 % that the issue asks.
+is 0.1 % above the 75.60 uA of the bench, and the bias currents alone are 4.4 % under it, both
+within 10 %.
 
 ## Fault
 
