@@ -1,5 +1,6 @@
 """ngspice runs of the project's own studies: the kit's .spiceinit beside the deck, one thread."""
 
+import math
 import os
 import shutil
 import subprocess
@@ -29,3 +30,29 @@ def run(folder, deck_text, name, error=RuntimeError):
     if result.returncode != 0:
         raise error(f"ngspice stopped with status {result.returncode}, see {log}")
     return log
+
+
+def read_values(path, names, error=RuntimeError):
+    """{name: float} of the `name = value` lines that ngspice printed, every name present and
+    finite. Names are matched without regard to case, as ngspice prints them in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"ngspice wrote no {path}")
+    values = {}
+    for count, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise error(f"{path}:{count}: cannot read {line!r}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise error(f"{path}:{count}: cannot read {line!r}") from None
+        if not math.isfinite(value):
+            raise error(f"{path}:{count}: {words[0]} is {words[2]}")
+        values[words[0].lower()] = value
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise error(f"{path}: no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}

@@ -1,20 +1,19 @@
 """benches/clock_phases.sp: its figures and guards, read from the deck and run on ideal edges."""
 
-import os
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 from bench_figures import BenchOutputError, read_figures as read_bench_figures
 
+from dalgrid import ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "clock_phases.sp"
 IDEAL = ROOT / "tests" / "cases" / "clock_phases_ideal.spice"
 CONFIG = ROOT / "signoff" / "sc_integrator.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 MISSING = -999
 RAMP = 0.2e-9
@@ -76,16 +75,8 @@ def run_bench(folder, stand_in=None, **edges):
     body = BENCH.read_text().splitlines()[1:]
     head = ["* clock_phases on ideal edges", ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".param vdd={VDD}",
             f".include {folder / 'sc_integrator.spice'}"]
-    (folder / "run.sp").write_text("\n".join(head + body) + "\n")
-
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("set num_threads=1\n")
-    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    if result.returncode:
-        raise BenchOutputError(f"ngspice exited with {result.returncode}: {result.stderr.strip()}")
-    return read_figures(result.stdout + "\n" + result.stderr)
+    log = ngspice.run(folder, "\n".join(head + body) + "\n", "run.sp", BenchOutputError)
+    return read_figures(log.read_text())
 
 
 # the deck's names and guards

@@ -1,6 +1,5 @@
 """benches/ota_slew.sp on an ideal slew-limited transconductor, against hand values."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -11,13 +10,14 @@ import pytest
 from bench_figures import read_figures as read_bench_figures
 from bench_figures import BenchOutputError as SlewOutputError
 
+from dalgrid import ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "ota_slew.sp"
 OTA = CASES / "ota_slew_ideal.spice"
 SWAPPED = CASES / "ota_slew_edges_swapped.patch"
 CONFIG = ROOT / "signoff" / "sc_integrator.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 FIGURES = ["slew_rise_vus", "slew_fall_vus", "slew_min_vus", "out_min_v", "out_max_v"]
 MAY_FAIL = next(bench["may_fail"] for bench in tomllib.loads(CONFIG.read_text())["bench"]
@@ -65,16 +65,8 @@ def run_bench(folder, ota=None, patch=None):
     body = inline((benches / BENCH.name).read_text(), BENCH.parent).splitlines()[1:]
     head = ["* ota_slew on an ideal OTA", ".lib cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2",
             f".include {folder / 'ota.spice'}"]
-    (benches / "run.sp").write_text("\n".join(head + body) + "\n")
-
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", benches)
-    with open(benches / ".spiceinit", "a") as init:
-        init.write("set num_threads=1\n")
-    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=benches, env=env, capture_output=True, text=True)
-    if result.returncode:
-        raise SlewOutputError(f"ngspice exited with {result.returncode}: {result.stderr.strip()}")
-    return read_figures(result.stdout + "\n" + result.stderr)
+    log = ngspice.run(benches, "\n".join(head + body) + "\n", "run.sp", SlewOutputError)
+    return read_figures(log.read_text())
 
 
 def with_values(ota, **values):

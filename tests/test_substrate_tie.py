@@ -2,17 +2,13 @@ import re
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
+from drawn_cases import box, gds
 
 from dalgrid.checks import substrate_tie
 
 ACTIV, CONT, PSD, NWELL = (substrate_tie.LAYERS[name] for name in ("Activ", "Cont", "pSD", "NWell"))
 GATPOLY = (5, 0)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
 
 
 def tie(cell, x0, y0, x1, y1, contacted=True):
@@ -28,15 +24,6 @@ def n_plus(cell, x0, y0, x1, y1, gate=False):
     if gate:
         middle = (x0 + x1) / 2
         box(cell, GATPOLY, middle - 0.065, y0 - 0.18, middle + 0.065, y1 + 0.18)
-
-
-def gds(tmp_path, draw, name="cell"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout.create_cell("TOP"))
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
 
 
 def check(tmp_path, capsys, draw):

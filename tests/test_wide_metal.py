@@ -2,16 +2,12 @@ import re
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
+from drawn_cases import box, gds
 
 from dalgrid.checks import wide_metal
 
 INDUCTOR = wide_metal.INDUCTOR
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
 
 
 def lines(cell, metal, widths, spaces, runs):
@@ -24,15 +20,6 @@ def lines(cell, metal, widths, spaces, runs):
         box(cell, layer, x, 0, x + width, lengths[index])
         if index < len(spaces):
             x += width + spaces[index]
-
-
-def gds(tmp_path, draw, name="cell"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout.create_cell("TOP"))
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
 
 
 def verdicts(tmp_path, capsys, draw):

@@ -8,6 +8,7 @@ from dalgrid import pcell
 from dalgrid.primitives.guard import GuardRing
 from dalgrid.primitives.mosrow import MosRow
 from dalgrid.primitives.route import Router
+from dalgrid.primitives.strip import moved, union, up
 from dalgrid.tech import HORIZONTAL_PITCH, VERTICAL_PITCH
 
 CELL = "ota"
@@ -76,19 +77,6 @@ def netlist(source):
 
 ROW_GAP = HORIZONTAL_PITCH      # between the boxes of two rows in one ring
 SIDE_GAP = 2 * VERTICAL_PITCH   # between rows side by side
-
-
-def up(value, grid):
-    return -(-value // grid) * grid
-
-
-def moved(box, dx, dy):
-    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
-
-
-def union(boxes):
-    boxes = list(boxes)
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 class Plan:

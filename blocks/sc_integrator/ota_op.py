@@ -229,26 +229,7 @@ def run_ngspice(folder, deck_text, name="op.sp"):
 
 
 def read_values(path, names):
-    """{name: float} of the `name = value` lines that ngspice printed, every name present and finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"ngspice wrote no {path}")
-    values = {}
-    for count, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if len(words) != 3 or words[1] != "=":
-            raise StudyError(f"{path}:{count}: cannot read {line!r}")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise StudyError(f"{path}:{count}: cannot read {line!r}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{path}:{count}: {words[0]} is {words[2]}")
-        values[words[0]] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise StudyError(f"{path}: no value for {', '.join(missing)}")
-    return values
+    return ngspice.read_values(path, names, StudyError)
 
 
 def operating_point(netlist, values):

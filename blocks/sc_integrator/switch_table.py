@@ -215,28 +215,7 @@ def read_columns(path, names, points):
 
 
 def read_values(path, names):
-    """{name: float} of the `name = value` lines that ngspice printed."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"ngspice wrote no {path}")
-    values = {}
-    for count, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 3 or words[1] != "=":
-            raise TableError(f"{path}:{count}: cannot read {line!r}")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise TableError(f"{path}:{count}: cannot read {line!r}") from None
-        if not math.isfinite(value):
-            raise TableError(f"{path}:{count}: {words[0]} is {words[2]}")
-        values[words[0].lower()] = value
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise TableError(f"{path}: no value for {', '.join(missing)}")
-    return {name: values[name.lower()] for name in names}
+    return ngspice.read_values(path, names, TableError)
 
 
 # arithmetic

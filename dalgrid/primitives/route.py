@@ -89,18 +89,23 @@ class Router:
                 return x
         return None
 
+    def _vertical(self, name, x0, x1, y_from, y_to, prefer):
+        """Claim a free column over x0..x1 from y_from to y_to and draw its Metal3."""
+        x = self.column_near(x0, x1, y_from, y_to, prefer)
+        if x is None:
+            raise ValueError(f"net {name}: no free Metal3 column over {x0}..{x1} from {y_from} to {y_to} nm")
+        low, high = self._extent(y_from, y_to)
+        self._claim(x, low, high, name)
+        self.rects.append(("Metal3", (x - WIDTH // 2, low, x + WIDTH // 2, high)))
+        return x
+
     def drop(self, name, x0, x1, y, prefer=None, to=None):
         """Join a Metal2 segment (x0..x1 at height y) to the net's track, or to height `to`."""
         net = self.net(name)
         target = net.track if to is None else to
         if target is None:
             raise ValueError(f"net {name} has no track")
-        x = self.column_near(x0, x1, y, target, prefer)
-        if x is None:
-            raise ValueError(f"net {name}: no free Metal3 column over {x0}..{x1} at {y} nm")
-        low, high = self._extent(y, target)
-        self._claim(x, low, high, name)
-        self.rects.append(("Metal3", (x - WIDTH // 2, low, x + WIDTH // 2, high)))
+        x = self._vertical(name, x0, x1, y, target, prefer)
         self.via("Via2", x, y)
         if to is None:
             self.via("Via3", x, target)
@@ -117,13 +122,7 @@ class Router:
         heights = [segment[2] for segment in segments] + list(reach)
         if net.track is not None:
             heights.append(net.track)
-        y_from, y_to = min(heights), max(heights)
-        x = self.column_near(x0, x1, y_from, y_to, prefer)
-        if x is None:
-            raise ValueError(f"net {name}: no free Metal3 column over {x0}..{x1} from {y_from} to {y_to} nm")
-        low, high = self._extent(y_from, y_to)
-        self._claim(x, low, high, name)
-        self.rects.append(("Metal3", (x - WIDTH // 2, low, x + WIDTH // 2, high)))
+        x = self._vertical(name, x0, x1, min(heights), max(heights), prefer)
         for segment in segments:
             self.via("Via2", x, segment[2])
         if net.track is not None:
