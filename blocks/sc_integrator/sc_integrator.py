@@ -6,7 +6,6 @@ from blocks.sc_integrator import cap_array, clock, ota, switch_pairs, top_switch
 CELL = "sc_integrator"
 BITS = range(8)
 PORTS = ["VIN", "VCM", "OUT", "CLK", "RST"] + [f"CODE{bit}" for bit in BITS] + ["IBIAS", "VDD", "VSS"]
-CHILDREN = (cap_array, ota, switch_pairs, top_switches, clock)
 
 
 def netlist(source):
@@ -42,14 +41,14 @@ def snap(value, grid, offset=0):
 class Floor:
     """Where each child sits in the integrator, in nm, with the array at the origin."""
 
-    def __init__(self, array_plan, array_box, ota_box, strips):
-        self.array_plan, self.array_box = array_plan, array_box
+    def __init__(self, array_box, ota_box, strips):
         sp, ts, ck = strips["switch_pairs"], strips["top_switches"], strips["clock"]
         self.sp = (-2400, snap(JOG_Y - 1400 - sp.bbox[3], GRID_Y))
         self.ck = (snap(self.sp[0] + sp.bbox[2] - ck.bbox[2], GRID_X), snap(self.sp[1] - 840 - ck.bbox[3], GRID_Y))
         self.ota = (OTA_X, TOP_ROW_Y)
         self.ts = (snap(CTOP_RISER_X - 1500 - ts.exit_x["CTOP"], GRID_X), TOP_ROW_Y)
-        if OTA_X + ota_box[2] + 480 * (len(GAP_NETS) + 3) > self.ts[0]:
+        self.origin = {"switch_pairs": self.sp, "top_switches": self.ts, "clock": self.ck}
+        if OTA_X + ota_box[2] + GRID_X * (len(GAP_NETS) + 3) > self.ts[0]:
             raise ValueError("the OTA and the top-plate switches overlap; move one")
         right = max(array_box[2], self.sp[0] + sp.bbox[2], self.ck[0] + ck.bbox[2], self.ts[0] + ts.bbox[2])
         first = snap(right + 1200, GRID_X, 240) + GRID_X
@@ -74,9 +73,10 @@ def layout(tech):
     for name, strip in strips.items():
         designs += strip.designs(name)
 
+    # the array's outline, as its GDS gives it
     array_box = (-2600, -4560, 146880, 83670)
     ota_box = ota_extent(ota_designs[-1], ota_plan)
-    floor = Floor(array_plan, array_box, ota_box, strips)
+    floor = Floor(array_box, ota_box, strips)
     top = Design(name=CELL, libname="dalgrid")
 
     def rect(layer, box):
@@ -117,7 +117,7 @@ def layout(tech):
     place(cap_array.CELL, "XARRAY", (0, 0))
     place(ota.CELL, "XOTA", floor.ota)
     for name, strip in strips.items():
-        place(name, f"X{name.upper()}", getattr(floor, {"switch_pairs": "sp", "top_switches": "ts", "clock": "ck"}[name]))
+        place(name, f"X{name.upper()}", floor.origin[name])
     sp, ts, ck = strips["switch_pairs"], strips["top_switches"], strips["clock"]
 
     # bit buses: each exit of the switch pairs jogs on Metal4 to a column the array leaves free
