@@ -8,7 +8,6 @@ PYLIB := build/pylib
 KLAYOUT := KLAYOUT_PATH=$(KIT_KLAYOUT) PDK=ihp-sg13g2 klayout -zz
 
 CELLS := cap_array ota switch_pairs top_switches clock sc_integrator
-LAYOUT_CELLS := $(CELLS)
 TRANSISTOR_CELLS := ota switch_pairs top_switches clock sc_integrator
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -16,6 +15,9 @@ BLOCKS := sc_integrator preset_sram
 SOURCES := $(wildcard dalgrid/*.py dalgrid/*/*.py blocks/*/*.py)
 
 # prints a stage's time after its recipe, and keeps the recipe's status
+# runs one of dalgrid.checks on every GDS of the rule's prerequisites, and fails if any fails
+each_gds = @status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.checks.$(1) $$gds || status=1; done; exit $$status
+
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; exit $$status
 
@@ -67,17 +69,16 @@ check-dummy-ring: build/gds/cap_array.gds
 	$(PYTHON) -m dalgrid.checks.dummy_ring build/gds/cap_array.gds
 
 check-guard-ring: $(TRANSISTOR_CELLS:%=build/gds/%.gds)
-	@status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.checks.guard_ring $$gds || status=1; done; exit $$status
+	$(call each_gds,guard_ring)
 
 # the project's own layout checks, which signoff does not make
 own-checks: check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal
 
-# every layout cell is checked, and the target fails if any of them fails
-check-substrate-tie: $(LAYOUT_CELLS:%=build/gds/%.gds)
-	@status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.checks.substrate_tie $$gds || status=1; done; exit $$status
+check-substrate-tie: $(GDS)
+	$(call each_gds,substrate_tie)
 
-check-wide-metal: $(LAYOUT_CELLS:%=build/gds/%.gds)
-	@status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.checks.wide_metal $$gds || status=1; done; exit $$status
+check-wide-metal: $(GDS)
+	$(call each_gds,wide_metal)
 
 # settling of the extracted integrator, and the OTA's loop gain, at the crossings of the
 # promised range: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, and the passives set

@@ -45,12 +45,12 @@ def row_table():
     return table
 
 
-def rows():
+def rows(strap_nm=0):
     built = {}
     for name, (kind, width, fingers, devices) in row_table().items():
         body = "VSS" if kind == "nmos" else "VDD"
         length = LATE_LENGTH if name.startswith("late") else LENGTH
-        built[name] = MosRow(kind, length, width, fingers, devices, body, dummies=0)
+        built[name] = MosRow(kind, length, width, fingers, devices, body, dummies=0, strap_nm=strap_nm)
     return built
 
 
@@ -70,12 +70,7 @@ GATES = ["clock", "nor1", "early1", "late1", "nor2", "early2", "late2"]
 def strip():
     from dalgrid.primitives.strip import Strip
 
-    table = row_table()
-    built = {}
-    for name, (kind, width, fingers, devices) in table.items():
-        body = "VSS" if kind == "nmos" else "VDD"
-        length = LATE_LENGTH if name.startswith("late") else LENGTH
-        built[name] = MosRow(kind, length, width, fingers, devices, body, dummies=0, strap_nm=ROW_STRAP)
+    built = rows(ROW_STRAP)
     columns = [(gate, built[f"{gate}_n"], built[f"{gate}_p"]) for gate in GATES]
     return Strip(columns, ["CLK", "PH1E", "PH1EB", "PH2E", "PH2EB", "PH1LB", "PH2L"])
 

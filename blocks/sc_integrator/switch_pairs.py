@@ -22,10 +22,10 @@ LOGIC_N, LOGIC_P = 1000, 2000
 DRIVER_N, DRIVER_P = 2500, 4000
 
 
-def switch(bit):
+def switch(bit, strap_nm=0):
     width, fingers = SWITCHES[bit]
     sides = [("VIN", f"GV{bit}", f"GVB{bit}"), ("VCM", f"GC{bit}", f"GCB{bit}")]
-    return SwitchPair(f"B{bit}", sides, width, fingers, LENGTH)
+    return SwitchPair(f"B{bit}", sides, width, fingers, LENGTH, strap_nm=strap_nm)
 
 
 def logic_rows(bit, strap_nm=0):
@@ -66,21 +66,14 @@ def strip():
 
     columns, exits = [], []
     for bit in BITS:
-        pair = switch(bit)
+        pair = switch(bit, ROW_STRAP["switch"])
         logic = logic_rows(bit, ROW_STRAP["logic"])
-        columns.append((f"switch{bit}", widen(pair.nmos, ROW_STRAP["switch"]), widen(pair.pmos, ROW_STRAP["switch"])))
+        columns.append((f"switch{bit}", pair.nmos, pair.pmos))
         for gate in ("nand_v", "nand_c", "inv"):
             columns.append((f"{gate}{bit}", logic[f"{gate}_n"], logic[f"{gate}_p"]))
         exits.append((f"B{bit}", f"switch{bit}", "up"))
     codes = [f"CODE{bit}" for bit in BITS]
     return Strip(columns, ["VIN", "VCM", "PH2L", "PH1LB"] + codes, exits)
-
-
-def widen(row, strap_nm):
-    from dalgrid.primitives.mosrow import MosRow
-
-    fingers = [finger.owner for finger in row.fingers if finger.owner]
-    return MosRow(row.kind, row.length, row.width, fingers, row.devices, row.body, dummies=row.dummies, strap_nm=strap_nm)
 
 
 def layout(tech):

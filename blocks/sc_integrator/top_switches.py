@@ -14,16 +14,16 @@ LENGTH = 130
 INVERTER = (1000, 2000)
 
 
-def top_pair():
+def top_pair(strap_nm=0):
     """The PMOS sit in an NWell of their own on VCM. Every terminal of the pair stays near
     0.6 V, and a well on VDD reverse-biased their junctions on SUM and CTOP by 0.5 V: at ff,
     125 C and 1.08 V that leakage drifted OUT through phase 2 and held settling at 163 ns in
     the schematic, against 114 ns with the well on VCM."""
     sides = [("VCM", "PH1E", "PH1EB"), ("SUM", "PH2E", "PH2EB")]
-    return SwitchPair("CTOP", sides, TOP[0], TOP[1], LENGTH, pmos_body="VCM")
+    return SwitchPair("CTOP", sides, TOP[0], TOP[1], LENGTH, pmos_body="VCM", strap_nm=strap_nm)
 
 
-def reset_rows():
+def reset_rows(strap_nm=0):
     width, fingers = RESET
     rows = {
         "reset_n": ("nmos", width, ["NR"] * fingers + ["NI"], {"NR": ("SUM", "RST", "OUT"), "NI": ("RSTB", "RST", "VSS")}),
@@ -32,7 +32,7 @@ def reset_rows():
     built = {}
     for name, (kind, finger, fingers, devices) in rows.items():
         body = "VSS" if kind == "nmos" else "VDD"
-        built[name] = MosRow(kind, LENGTH, finger, fingers, devices, body, dummies=0)
+        built[name] = MosRow(kind, LENGTH, finger, fingers, devices, body, dummies=0, strap_nm=strap_nm)
     return built
 
 
@@ -53,10 +53,7 @@ def strip():
     from dalgrid.primitives.strip import Strip
 
     pair = top_pair()
-    reset = reset_rows()
-    for name, row in reset.items():
-        fingers = [finger.owner for finger in row.fingers if finger.owner]
-        reset[name] = MosRow(row.kind, row.length, row.width, fingers, row.devices, row.body, dummies=0, strap_nm=RESET_STRAP)
+    reset = reset_rows(RESET_STRAP)
     columns = [("reset", reset["reset_n"], reset["reset_p"]), ("top", pair.nmos, pair.pmos)]
     exits = [("SUM", "top", "down"), ("CTOP", "top", "down")]
     return Strip(columns, ["VCM", "OUT", "PH1E", "PH1EB", "PH2E", "PH2EB", "RST"], exits)

@@ -12,7 +12,7 @@ class SwitchPair:
     the PMOS. `sides` is [(net, gate, gate_bar), (net, gate, gate_bar)], sizes are in nm.
     """
 
-    def __init__(self, plate, sides, width_nm, fingers, length_nm=130, nmos_body="VSS", pmos_body="VDD"):
+    def __init__(self, plate, sides, width_nm, fingers, length_nm=130, nmos_body="VSS", pmos_body="VDD", strap_nm=0):
         if len(sides) != 2:
             raise ValueError("a switch pair has two sides")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
@@ -22,8 +22,8 @@ class SwitchPair:
         nmos = {f"N{name}": (plate, gate, net) for name, (net, gate, _) in zip(SIDES, self.sides)}
         pmos = {f"P{name}": (plate, bar, net) for name, (net, _, bar) in zip(SIDES, self.sides)}
         order = lambda kind: [f"{kind}A"] * fingers + [f"{kind}B"] * fingers
-        self.nmos = MosRow("nmos", length_nm, width_nm, order("N"), nmos, nmos_body, dummies=0)
-        self.pmos = MosRow("pmos", length_nm, width_nm, order("P"), pmos, pmos_body, dummies=0)
+        self.nmos = MosRow("nmos", length_nm, width_nm, order("N"), nmos, nmos_body, dummies=0, strap_nm=strap_nm)
+        self.pmos = MosRow("pmos", length_nm, width_nm, order("P"), pmos, pmos_body, dummies=0, strap_nm=strap_nm)
 
     @property
     def total_um(self):
