@@ -21,7 +21,7 @@ each_gds = @status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.check
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; exit $$status
 
-.PHONY: all check setup views test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal crossings ota-slew clock-phases ota-op switch-table bit-weights clean
+.PHONY: all check setup views test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units cell-shrink mc mc-spread reltol-check coef-agreement offset-walk crossings ota-slew clock-phases ota-op switch-table bit-weights clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -48,7 +48,12 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
-views: $(GDS) $(NETLISTS)
+views: $(GDS) $(NETLISTS) build/osdi/sc_integrator.osdi
+
+# the integrator's behavioural model
+build/osdi/sc_integrator.osdi: views/sc_integrator.va
+	mkdir -p build/osdi
+	openvaf views/sc_integrator.va -o $@
 
 build/gds/%.gds: blocks/sc_integrator/%.py $(SOURCES) $(PYLIB)/.done
 	mkdir -p build/gds
@@ -68,11 +73,15 @@ signoff: views
 check-dummy-ring: build/gds/cap_array.gds
 	$(PYTHON) -m dalgrid.checks.dummy_ring build/gds/cap_array.gds
 
+# every MIM unit of the array at the size its netlist gives, because lvs sums parallel units
+check-mim-units: build/gds/cap_array.gds build/netlist/cap_array.spice
+	$(PYTHON) -m dalgrid.checks.mim_units build/gds/cap_array.gds build/netlist/cap_array.spice
+
 check-guard-ring: $(TRANSISTOR_CELLS:%=build/gds/%.gds)
 	$(call each_gds,guard_ring)
 
 # the project's own layout checks, which signoff does not make
-own-checks: check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal
+own-checks: check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units
 
 check-substrate-tie: $(GDS)
 	$(call each_gds,substrate_tie)
@@ -80,7 +89,7 @@ check-substrate-tie: $(GDS)
 check-wide-metal: $(GDS)
 	$(call each_gds,wide_metal)
 
-# settling of the extracted integrator, and the OTA's loop gain, at the crossings of the
+# settling and bit weights of the extracted integrator, and the OTA's loop gain, at the crossings of the
 # promised range: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, and the passives set
 # against the transistors (ss with bcs, ff with wcs)
 CROSSINGS := signoff/sc_integrator_crossings.toml
@@ -91,6 +100,9 @@ crossings: views
 	signoff sim $(CROSSINGS) ota_loop --corner ss_hot --at temp=-40
 	signoff sim $(CROSSINGS) ota_loop --corner ff_cold --at temp=125 --at vdd=1.08
 	signoff sim $(CROSSINGS) ota_loop --corner ss_hot_bcs,ff_cold_wcs
+	signoff sim $(CROSSINGS) coef_bits --corner ss_hot --at temp=-40 --samples 0
+	signoff sim $(CROSSINGS) coef_bits --corner ff_cold --at temp=125 --at vdd=1.08 --samples 0
+	signoff sim $(CROSSINGS) coef_bits --corner ss_hot_bcs,ff_cold_wcs --samples 0
 
 # the OTA's slew on its extracted netlist at the three corners and the two crossings
 ota-slew: views
@@ -119,3 +131,65 @@ bit-weights: views $(VENV)/.done
 
 clean:
 	rm -rf build spec
+
+# bit 7's extracted weight under msb_cell_shrunk against the drawn change of its 128 units;
+# the fault is planted in a copy of the sources under build/, which the project's venv and pylib build
+SHRUNK := build/faults/msb_cell_shrunk
+cell-shrink: build/gds/cap_array.gds build/netlist/cap_array.spice $(VENV)/.done $(PYLIB)/.done
+	signoff extract signoff/sc_integrator.toml cap_array
+	rm -rf $(SHRUNK) && mkdir -p $(SHRUNK)/build/gds $(SHRUNK)/build/netlist
+	cp -r dalgrid blocks signoff $(SHRUNK)/
+	patch -d $(SHRUNK) -p1 --batch -i $(CURDIR)/tests/faults/msb_cell_shrunk.patch
+	cd $(SHRUNK) && $(KLAYOUT) -r dalgrid/generate.py -rd view=layout -rd module=blocks.sc_integrator.cap_array \
+		-rd out=build/gds/cap_array.gds -rd pylib=$(CURDIR)/$(PYLIB)
+	cd $(SHRUNK) && $(CURDIR)/$(PYTHON) -m dalgrid.generate netlist blocks.sc_integrator.cap_array build/netlist/cap_array.spice
+	cd $(SHRUNK) && signoff extract signoff/sc_integrator.toml cap_array
+	$(PYTHON) -m blocks.sc_integrator.cell_shrink build/extracted/cap_array.spice $(SHRUNK)/build/extracted/cap_array.spice
+
+# more mismatch samples of coef_bits at tt than CI runs, the worst of each figure with its seed
+SAMPLES ?= 100
+mc: views
+	signoff sim signoff/sc_integrator.toml coef_bits --corner tt --samples $(SAMPLES) --out build/mc
+	$(PYTHON) -m blocks.sc_integrator.mc_report build/mc/spec/coef_bits
+
+# the same report on the 40 samples of the last whole sign-off run, with bit 7's spread
+# against the kit's MIM mismatch
+mc-spread:
+	$(PYTHON) -m blocks.sc_integrator.mc_report build/signoff/sc_integrator/spec/coef_bits
+
+# each coefficient bench at tt with reltol 1e-4 and 1e-5
+RELTOL := build/reltol/reltol.toml
+reltol-check: views
+	mkdir -p build/reltol
+	for bench in coef_bits coef_sweep; do \
+		sed 's/^\.option reltol=1e-4$$/.option reltol=1e-5/' benches/$$bench.sp > build/reltol/$$bench.sp && \
+		grep -q '^\.option reltol=1e-5$$' build/reltol/$$bench.sp || exit 1; done
+	printf '%s\n' 'include = "signoff/sc_integrator.toml"' 'name = "sc_integrator_reltol"' \
+		'[[bench]]' 'name = "coef_bits_fine"' 'deck = "build/reltol/coef_bits.sp"' 'post = "python3 benches/coefficients.py bits"' \
+		'[[bench]]' 'name = "coef_sweep_fine"' 'deck = "build/reltol/coef_sweep.sp"' 'post = "python3 benches/coefficients.py sweep"' > $(RELTOL)
+	for bench in coef_bits coef_bits_fine coef_sweep coef_sweep_fine; do \
+		signoff sim $(RELTOL) $$bench --corner tt --samples 0 --out build/reltol/$$bench || exit 1; done
+	status=0; for bench in coef_bits coef_sweep; do \
+		$(PYTHON) -m blocks.sc_integrator.reltol_check build/reltol/$$bench/spec/$$bench/tt \
+			build/reltol/$${bench}_fine/spec/$${bench}_fine/tt || status=1; done; exit $$status
+
+# coef_sweep against the sum of coef_bits' weights at tt, with the OTA's open-loop gain from ota_loop
+coef-agreement: views
+	for bench in coef_bits coef_sweep ota_loop; do \
+		signoff sim signoff/sc_integrator.toml $$bench --corner tt --samples 0 --out build/agreement || exit 1; done
+	gain=$$(awk -F, '$$1 == "loop_gain" && $$2 == "tt" {print $$3}' build/agreement/spec/values.csv); \
+	test -n "$$gain" && $(PYTHON) -m blocks.sc_integrator.coef_agreement build/agreement/spec/coef_sweep/tt/codes.csv \
+		build/agreement/spec/coef_bits/tt/codes.csv --gain-db $$gain
+
+# coef_sweep at ss_hot on the schematic, clean and with 3 mV added at the OTA's input in a copy
+OFFSET := build/offset_walk
+offset-walk: views
+	rm -rf $(OFFSET) && mkdir -p $(OFFSET)/build
+	cp -r --preserve=timestamps dalgrid blocks benches signoff views $(OFFSET)/
+	cp -r --preserve=timestamps build/netlist $(OFFSET)/build/
+	patch -d $(OFFSET) -p1 --batch -i $(CURDIR)/tests/cases/ota_offset_3mv.patch
+	cd $(OFFSET) && $(CURDIR)/$(PYTHON) -m dalgrid.generate netlist blocks.sc_integrator.sc_integrator build/netlist/sc_integrator.spice
+	grep -q '^VOFFSET' $(OFFSET)/build/netlist/sc_integrator.spice
+	signoff sim signoff/sc_integrator.toml coef_sweep --corner ss_hot --schematic --samples 0 --out $(OFFSET)/clean
+	cd $(OFFSET) && signoff sim signoff/sc_integrator.toml coef_sweep --corner ss_hot --schematic --samples 0 --out patched
+	$(PYTHON) -m blocks.sc_integrator.offset_walk $(OFFSET)/clean/spec/coef_sweep/ss_hot $(OFFSET)/patched/spec/coef_sweep/ss_hot

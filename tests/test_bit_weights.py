@@ -9,11 +9,11 @@ CASE = Path(__file__).parent / "cases" / "bit_weights_2bit.spice"
 
 def test_hand_calculated_two_bits():
     weights, feedback = study.weights(CASE.read_text(), ["B0", "B1"])
-    assert [w * 1e15 for w in weights] == pytest.approx([11.556, 21.612], abs=1e-9)
+    assert [w * 1e15 for w in weights] == pytest.approx([11.556, 21.112], abs=1e-9)
     assert feedback * 1e15 == pytest.approx(42.424, abs=1e-9)
     error, dnl, code = study.linearity(weights, feedback)
-    assert error == pytest.approx(4.2430, abs=1e-3)
-    assert dnl == pytest.approx(0.090450, abs=1e-5)
+    assert error == pytest.approx(2.9857, abs=1e-3)
+    assert dnl == pytest.approx(0.122444, abs=1e-5)
     assert code == 2
 
 

@@ -1,5 +1,6 @@
 """Static bit weights of the integrator's array from a netlist: units by the kit's MIM model plus
-the wiring capacitance that each bit bus has to the summing side (CTOP and SUM)."""
+the wiring capacitance that each bit bus has to CTOP. A bus's wiring to SUM is left out, because
+the bus returns to VCM in phase 1 while SUM stays on C2, so what it brought in phase 2 goes back."""
 
 import argparse
 import re
@@ -59,7 +60,7 @@ def weights(text, bits, top="CTOP", summing="SUM", out="OUT"):
     for bit in bits:
         if (top, bit) not in mims:
             raise NetlistError(f"no MIM from {top} to {bit}")
-        bit_weights.append(mims[top, bit] + coupling(bit, top, summing))
+        bit_weights.append(mims[top, bit] + coupling(bit, top))
     if (summing, out) not in mims:
         raise NetlistError(f"no MIM from {summing} to {out}")
     feedback = mims[summing, out] + coupling(out, summing, top)
@@ -94,11 +95,11 @@ def main(argv=None):
         return 2
 
     unit = unit_farads(2.6, 2.6)
-    print("| bit | units | weight (fF) | wiring to CTOP and SUM (fF) | wiring per unit (fF) |")
+    print("| bit | units | weight (fF) | wiring to CTOP (fF) | wiring per unit (fF) |")
     print("|---|---|---|---|---|")
     for bit, weight in zip(bits, bit_weights):
         units = 2 ** int(bit[1:])
-        extra = sum(wires.get(frozenset((bit, net)), 0.0) for net in ("CTOP", "SUM"))
+        extra = wires.get(frozenset((bit, "CTOP")), 0.0)
         print(f"| {bit} | {units} | {weight * 1e15:.3f} | {extra * 1e15:.3f} | {extra / units * 1e15:.4f} |")
     error, dnl, code = linearity(bit_weights, feedback)
     print(f"\nunit_fF = {unit * 1e15:.4f}")

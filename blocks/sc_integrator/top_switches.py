@@ -7,8 +7,13 @@ from dalgrid.primitives.switch import SwitchPair
 CELL = "top_switches"
 PORTS = ["CTOP", "SUM", "VCM", "OUT", "PH1E", "PH1EB", "PH2E", "PH2EB", "RST", "VDD", "VSS"]
 
-# CTOP to VCM in phase 1 and to SUM in phase 2, sized by settle at ss, -40 C and 1.08 V
-TOP = (5000, 10)
+# CTOP to VCM in phase 1 and to SUM in phase 2, 12.5 um a device. The share of the pair's
+# channel charge that lands on SUM as it opens depends on the bit switches' Ron at VIN, so
+# it grows with the code and with |VIN - VCM| whatever the sign. At 50 um that gave 0.79 mV
+# more offset a period at code 255 than at code 0 (a full-scale step, tt, schematic), and 1.3 LSB
+# of DNL in coef_sweep, whose transfers alternate in sign; 25 um gave 0.28 mV and 12.5 um 0.09 mV.
+# Settle at ss, -40 C and 1.08 V moved from 107 to 112 ns on the schematic.
+TOP = (2500, 5)
 RESET = (2500, 2)
 LENGTH = 130
 INVERTER = (1000, 2000)

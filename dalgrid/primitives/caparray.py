@@ -48,7 +48,8 @@ class CapArray:
     column are joined by one TopMetal1 strap.
     """
 
-    def __init__(self, groups, unit_um=2.6, rows=None, cols=None, ring=1, dummy_net="VCM", placement=None):
+    def __init__(self, groups, unit_um=2.6, rows=None, cols=None, ring=1, dummy_net="VCM", placement=None,
+                 column_order=None):
         if not isinstance(groups, dict) or not groups:
             raise ValueError("the array needs a dict of at least one group")
         self.groups = {name: as_group(name, value) for name, value in groups.items()}
@@ -66,6 +67,7 @@ class CapArray:
         self.top_nets = list(dict.fromkeys(group.top for group in self.groups.values()))
         self.bottom_nets = list(dict.fromkeys(group.bottom for group in self.groups.values()))
         self.pitch = self._pitch()
+        self.column_order = column_order
 
         if placement is not None:
             self.cells = self._read_placement(placement)
@@ -106,7 +108,8 @@ class CapArray:
         return math.hypot((col - (self.cols - 1) / 2) * self.pitch[0], (row - (self.rows - 1) / 2) * self.pitch[1])
 
     def _column_nets(self):
-        """One top-plate net per column, mirrored about the centre and interleaved from it outwards."""
+        """One top-plate net per column, mirrored about the centre and interleaved from it outwards,
+        or in the column order given, which names the nets of one half from the centre out."""
         need = {}
         for group in self.groups.values():
             need[group.top] = need.get(group.top, 0) + group.units
@@ -116,6 +119,8 @@ class CapArray:
             half[net] = (columns + 1) // 2
         if 2 * sum(half.values()) > self.cols:
             raise ValueError(f"the groups need {2 * sum(half.values())} columns of {self.rows}, the core has {self.cols}")
+        if self.column_order is not None:
+            return self._given_columns(half)
 
         order, given = [], dict.fromkeys(half, 0)
         steps = sum(half.values())
@@ -125,6 +130,22 @@ class CapArray:
             order.append(net)
         order += [None] * (self.cols // 2 - len(order))
 
+        columns = [None] * self.cols
+        for distance, net in enumerate(order):
+            columns[self.cols // 2 + distance] = net
+            columns[self.cols // 2 - 1 - distance] = net
+        return columns
+
+    def _given_columns(self, half):
+        order = [None if net in (None, ".") else net for net in self.column_order]
+        if len(order) != self.cols // 2:
+            raise ValueError(f"the column order names {len(order)} columns, half the core is {self.cols // 2}")
+        unknown = sorted({net for net in order if net is not None} - set(half))
+        if unknown:
+            raise ValueError(f"the column order names {unknown}, which carry no group")
+        for net, columns in half.items():
+            if order.count(net) < columns:
+                raise ValueError(f"net {net} needs {columns} columns a side, the column order gives {order.count(net)}")
         columns = [None] * self.cols
         for distance, net in enumerate(order):
             columns[self.cols // 2 + distance] = net
@@ -534,9 +555,11 @@ def draw(array, tech, cell):
         top.append(rect("TopMetal2", cx - 1000, cy - 950, cx + 1000, end))
         reach.setdefault(net, []).append(cx)
 
-    # the first top-plate net on a TopMetal1 bar, the second on a TopMetal2 bar above it
+    # the first top-plate net on a TopMetal1 bar, the second on a TopMetal2 bar above it, each
+    # across the whole core, so that a net whose columns lie inside still reaches both sides
+    ends = [x for columns in reach.values() for x in columns]
     for index, net in enumerate(array.top_nets):
-        x0, x1 = min(reach[net]) - 1260, max(reach[net]) + 1260
+        x0, x1 = min(ends) - 1260, max(ends) + 1260
         if index == 0:
             top.append(pin("TopMetal1", net, x0, first_bar, x1, first_bar + unit - 2 * PAD_INSET))
         else:
