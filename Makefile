@@ -162,11 +162,12 @@ RELTOL := build/reltol/reltol.toml
 reltol-check: views
 	mkdir -p build/reltol
 	for bench in coef_bits coef_sweep; do \
-		sed 's/^\.option reltol=1e-4$$/.option reltol=1e-5/' benches/$$bench.sp > build/reltol/$$bench.sp && \
-		grep -q '^\.option reltol=1e-5$$' build/reltol/$$bench.sp || exit 1; done
+		sed 's/^\.option reltol=1e-4 trtol=10$$/.option reltol=1e-5 trtol=10/' benches/$$bench.sp > build/reltol/$$bench.sp && \
+		grep -q '^\.option reltol=1e-5 trtol=10$$' build/reltol/$$bench.sp || exit 1; done
 	printf '%s\n' 'include = "signoff/sc_integrator.toml"' 'name = "sc_integrator_reltol"' \
 		'[[bench]]' 'name = "coef_bits_fine"' 'deck = "build/reltol/coef_bits.sp"' 'post = "python3 benches/coefficients.py bits"' \
-		'[[bench]]' 'name = "coef_sweep_fine"' 'deck = "build/reltol/coef_sweep.sp"' 'post = "python3 benches/coefficients.py sweep"' > $(RELTOL)
+		'[[bench]]' 'name = "coef_sweep_fine"' 'deck = "build/reltol/coef_sweep.sp"' 'post = "python3 benches/coefficients.py sweep"' \
+		'minutes = 120' > $(RELTOL)
 	for bench in coef_bits coef_bits_fine coef_sweep coef_sweep_fine; do \
 		signoff sim $(RELTOL) $$bench --corner tt --samples 0 --out build/reltol/$$bench || exit 1; done
 	status=0; for bench in coef_bits coef_sweep; do \
@@ -176,10 +177,10 @@ reltol-check: views
 # coef_sweep against the sum of coef_bits' weights at tt, with the OTA's open-loop gain from ota_loop
 coef-agreement: views
 	for bench in coef_bits coef_sweep ota_loop; do \
-		signoff sim signoff/sc_integrator.toml $$bench --corner tt --samples 0 --out build/agreement || exit 1; done
-	gain=$$(awk -F, '$$1 == "loop_gain" && $$2 == "tt" {print $$3}' build/agreement/spec/values.csv); \
-	test -n "$$gain" && $(PYTHON) -m blocks.sc_integrator.coef_agreement build/agreement/spec/coef_sweep/tt/codes.csv \
-		build/agreement/spec/coef_bits/tt/codes.csv --gain-db $$gain
+		signoff sim signoff/sc_integrator.toml $$bench --corner tt --samples 0 --out build/agreement/$$bench || exit 1; done
+	gain=$$(awk -F, '$$1 == "loop_gain" && $$2 == "tt" {print $$3}' build/agreement/ota_loop/spec/values.csv); \
+	test -n "$$gain" && $(PYTHON) -m blocks.sc_integrator.coef_agreement build/agreement/coef_sweep/spec/coef_sweep/tt/codes.csv \
+		build/agreement/coef_bits/spec/coef_bits/tt/codes.csv --gain-db $$gain
 
 # coef_sweep at ss_hot on the schematic, clean and with 3 mV added at the OTA's input in a copy
 OFFSET := build/offset_walk

@@ -14,12 +14,13 @@ STEP_V = 0.3
 BITS = 8
 FULL_CODE = 2 ** BITS - 1
 BITS_CODES = [0] + [1 << bit for bit in range(BITS)] + [FULL_CODE]
-SWEEP_GROUP = 8
+SWEEP_GROUP = 16
 
-# Codes up to 16 take one transfer each against code 0's offset, because a single transfer's
-# bias grows with the code: coef_sweep read the transfers at code 255 0.12 LSB off the pairs,
-# which is under 0.01 LSB at code 16. The larger codes take a +/- pair each.
-SINGLE_UP_TO = 16
+# Codes up to 64 take one transfer each against code 0's offset, and codes 128 and 255 a +/-
+# pair each. A single transfer's bias grows with the code: coef_sweep read the transfers at
+# code 255 0.12 LSB off the pairs, which is 0.03 LSB at code 64, and the signs alternate, so
+# the seven small bits together move the step at code 128 by about 0.02 LSB.
+SINGLE_UP_TO = 64
 
 # code and VIN change in phase 1, well clear of both clock edges
 CODE_AT_S = 60e-9
@@ -46,9 +47,11 @@ def reset(code=0):
 def bits_periods():
     """A reset and a +/- pair at code 0, the small bits alone once each, the input sign
     alternated, then a +/- pair at each larger bit alone and at code 255."""
+    # the singles start upwards, so they leave OUT about 50 mV above VCM and the falling step
+    # of code 255's pair ends near 0.35 V rather than 0.25 V
     periods = [reset(), Period(0, STEP_V), Period(0, -STEP_V)]
     singles = [code for code in BITS_CODES if 0 < code <= SINGLE_UP_TO]
-    periods += [Period(code, STEP_V if index % 2 == 0 else -STEP_V) for index, code in enumerate(singles)]
+    periods += [Period(code, -STEP_V if index % 2 == 0 else STEP_V) for index, code in enumerate(singles)]
     for code in BITS_CODES:
         if code > SINGLE_UP_TO:
             periods += [Period(code, STEP_V), Period(code, -STEP_V)]
@@ -136,8 +139,9 @@ vclk clk 0 pulse(0 {{vdd}} 250n 0.2n 0.2n 249.8n 500n)
 """
 
 CONTROL = """
-* The per-period steps moved by under 5 uV between a 10 ns and a 0.5 ns maximum step.
-.option reltol=1e-4
+* reltol 1e-5 moved no coefficient by more than 0.003 LSB, a 0.5 ns maximum step none by more than
+* 0.005 LSB, and trtol 10 in place of 7 none by more than 0.002 LSB, for 24 % less time
+.option reltol=1e-4 trtol=10
 .control
 tran 1n {stop:.6g}n 0 10n
 set wr_singlescale

@@ -35,6 +35,9 @@ vrst rst 0 pwl(0 {vdd} 520n {vdd} 521n 0)
 * VIN - VCM, set by the walk below at every read point
 vin vin vcm dc 0
 
+* as the coefficient benches: reltol 1e-4 and trtol 10
+.option reltol=1e-4 trtol=10
+
 .control
 set wr_singlescale
 set wr_vecnames

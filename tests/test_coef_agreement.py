@@ -58,8 +58,8 @@ def test_worst_code_in_both_orders(tmp_path, first, second):
 def test_sweep_signs_alternate_from_each_reset():
     signs = coef_agreement.signs()
     assert signs[0] == 0
-    assert signs[1:9] == [1, -1, 1, -1, 1, -1, 1, -1]
-    assert signs[9] == 1
+    assert signs[1:17] == [1, -1] * 8
+    assert signs[17] == 1
 
 
 def test_missing_file_fails(tmp_path):

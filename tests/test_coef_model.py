@@ -46,9 +46,12 @@ def test_full_scale_coefficient_by_hand(figures):
     assert figures["coef_255"] == pytest.approx(R * (1 - term), abs=0.05 * term * R)
 
 
-def test_error_is_the_gain_term_at_full_scale(figures):
-    term = pair_gain_term(1000)
-    assert figures["error_pct_fs"] == pytest.approx(100 * R * term, rel=0.05)
+def test_error_is_the_gain_term_and_the_singles_leak(figures):
+    # the gain term at code 255 is 100 x 255/256 x 0.172 % = 0.171 % FS; the single transfers of
+    # bits 0 to 6 may add up to 127 units x r/(2A), 0.025 % FS, at a code that sets them
+    term = 100 * R * pair_gain_term(1000)
+    singles = 100 * 127 / 256 * R / 2000
+    assert 0.95 * term <= figures["error_pct_fs"] <= 1.05 * term + singles
 
 
 def test_bit7_steps_by_half_the_input_step(figures):
@@ -56,10 +59,10 @@ def test_bit7_steps_by_half_the_input_step(figures):
 
 
 def test_dnl_only_from_the_single_transfers(figures):
-    # A gain that scales every bit leaves no DNL in the pairs. Bits 0 to 4 take one transfer
+    # A gain that scales every bit leaves no DNL in the pairs. Bits 0 to 6 take one transfer
     # each, which reads r/(2A) off a pair either way, so together they can move a step by at
-    # most 31 units x r/(2A) = 0.0155 LSB at A = 1000.
-    assert figures["dnl_abs_lsb"] < 31 * R / 2000
+    # most 127 units x r/(2A) = 0.063 LSB at A = 1000.
+    assert figures["dnl_abs_lsb"] < 127 * R / 2000
 
 
 def test_offset_is_read_at_the_input(high_gain):

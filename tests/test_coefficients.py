@@ -168,7 +168,7 @@ def test_sweep_visits_every_code_once():
     periods = schedule.sweep_periods()
     codes = [period.code for period in periods if not period.reset]
     assert sorted(codes) == [0] + list(range(256))
-    assert len(periods) == 290
+    assert len(periods) == 274
 
 
 # bad input
@@ -212,8 +212,8 @@ def test_unknown_bench_fails(tmp_path):
 
 
 def test_sweep_walk_by_hand(tmp_path):
-    # a group of eight codes: eight offset steps of 1 mV, and four pairs whose signal steps leave
-    # one LSB of 0.3 V each (1.17 mV)
+    # a group of sixteen codes: sixteen offset steps of 1 mV, and eight pairs whose signal steps
+    # leave one LSB of 0.3 V each (1.17 mV)
     path = waveform(tmp_path / "s.dat", schedule.sweep_periods(), offset_step=1e-3)
     values = printed(run("sweep", path))
-    assert values["walk_mv"] == pytest.approx(8 + 4 * 300 / 256, rel=1e-6)
+    assert values["walk_mv"] == pytest.approx(16 + 8 * 300 / 256, rel=1e-6)

@@ -2,7 +2,7 @@
 
 dalgrid is a Python library of grid-placed layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). Devices are placed and wired on laygo2 grids, and KLayout writes the layout with the kit's own SG13_dev PCells. Each cell has one generator, which writes both its SPICE netlist and its GDS, so the two views always carry the same sizes.
 
-The library is proved on two blocks: a trimmable switched-capacitor integrator (sc_integrator) and the 8 x 8 6T array that holds its eight trim presets (preset_sram). The integrator is drawn whole (its array, OTA, switches, clock and bit logic) and passes DRC, LVS and extraction in sign-off, with its settling and supply rows met after extraction. doc/sc_integrator.md describes it, and doc/cap_array.md, doc/ota.md, doc/switches.md and doc/clock.md its parts.
+The library is proved on two blocks: a trimmable switched-capacitor integrator (sc_integrator) and the 8 x 8 6T array that holds its eight trim presets (preset_sram). The integrator is drawn whole (its array, OTA, switches, clock and bit logic) and passes DRC, LVS and extraction in sign-off, and its coefficient, DNL, range, settling and supply rows are measured after extraction. doc/sc_integrator.md describes it, and doc/cap_array.md, doc/ota.md, doc/switches.md and doc/clock.md its parts.
 
 ## Setting up and running
 
@@ -11,7 +11,19 @@ On a fresh machine with the PDK in `$PDK_ROOT` (ihp-sg13g2) and KLayout, Magic, 
     make          # build every layout and netlist, then sign off each block
     make check    # the tests, then make
 
-`make check` also runs `make own-checks`, the layout checks that signoff does not make (dummy ring, guard rings, substrate-tie distance, wide-metal spacing). `make crossings` runs settle and the loop gain at the corners outside the locked ones, which CI does not run.
+`make check` also runs `make own-checks`, the layout checks that signoff does not make (dummy ring, guard rings, substrate-tie distance, wide-metal spacing, and the size of every MIM unit against the netlist). Outside CI:
+
+| target | what it runs |
+|---|---|
+| `make crossings` | settle, coef_bits and the loop gain at the corners outside the locked ones |
+| `make mc SAMPLES=N` | coef_bits on N mismatch samples at tt, with the worst sample of each figure and its seed |
+| `make mc-spread` | the same report on the 40 samples of the last `signoff run`, with bit 7's spread against the kit's MIM mismatch |
+| `make reltol-check` | coef_bits and coef_sweep at tt with reltol 1e-4 and 1e-5 |
+| `make coef-agreement` | coef_sweep against the sum of coef_bits' weights at tt |
+| `make offset-walk` | coef_sweep at ss_hot with 3 mV added at the OTA's input in a copy, against the clean run |
+| `make cell-shrink` | bit 7's extracted weight under the msb_cell_shrunk fault against its drawn area and perimeter |
+
+The integrator's Verilog-A model, views/sc_integrator.va, is compiled by OpenVAF into build/osdi/ with the views.
 
 `make` installs what it needs into build/: a venv for the tests and the netlist writer, and laygo2 with matplotlib for KLayout's own Python (its version is read from KLayout, then `pip install --target build/pylib`). CI runs `.ci/run`, which also installs the system packages it uses and prints the open items at the end.
 
@@ -27,8 +39,8 @@ The specification (signoff/*.limits.toml) is locked. It is copied in from the sh
 |---|---|
 | dalgrid/ | the library: tech, pcell, export, netlist, primitives (caparray, mosrow, guard, route, strip, switch), checks |
 | blocks/ | the generators of each block's cells |
-| benches/ | ngspice decks that signoff runs on the extracted cells |
-| views/ | committed netlists, written by the generators and held equal to the built ones |
+| benches/ | ngspice decks that signoff runs on the extracted cells, and their post scripts |
+| views/ | committed netlists, written by the generators and held equal to the built ones, and the integrator's Verilog-A model |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests, their cases and the fault patches |
 | doc/ | design notes and the design-review table |

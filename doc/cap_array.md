@@ -18,7 +18,11 @@ The top plates leave at the top, towards the OTA and the top-plate switch, and t
 
 The core is 16 rows of 32 units, with one ring of dummies around it, so the cell holds 18 x 34 = 612 units. The pitch is 4.32 um across (nine 0.48 um tracks) and 4.2 um up, set by the TopMetal1 pads, which need 1.64 um between them.
 
-Each column carries the top plates of one net, because a single TopMetal1 strap joins them. C1 and C2 take 16 columns each, alternating from the centre outwards and mirrored, so both share the array's centre and the two central columns are C1. Inside the C1 columns every group is placed as point-mirrored pairs and, where it can, as quads mirrored left to right as well. The quads are dealt out in order of distance from the centre, so that each bit samples the same spread of distances. The single unit of b0 sits next to the centre, at (-2.16, -2.1) um from it, half a pitch each way, and the one spare position goes to the bottom end of a column, where its plates reach the dummy net. b7 takes the two places that this leaves unpaired, which moves its centroid by (0.03, 0.26) um. Every other group is centred exactly. These errors are returned by `CapArray.centroid_error_um()`, and any group more than half a pitch off centre in x or y is refused.
+Each column carries the top plates of one net, because a single TopMetal1 strap joins them. C1 and C2 take 16 columns each, mirrored about the centre. From the centre outwards each half runs three C1 columns, six C2 columns, five C1 columns and two C2 columns (`COLUMN_ORDER` in the generator), so both nets share the array's centre, the two central columns are C1, and the two nets have the same mean squared distance from the centre, which cancels a bowl-shaped gradient as well as a linear one.
+
+The runs are there for the ratio. Where a C1 column meets a C2 column, CTOP's strap couples to C2's bottom plates (OUT), and in phase 2 CTOP is part of the summing node, so that coupling adds to C2. The same boundary couples SUM to a bit bus, which adds nothing, because the bus gives back in phase 1 what it brought in phase 2. Where two columns of one net meet, each strap couples to the other column's bottom plates and adds to its own net's side. With the columns alternating, the 30 C1-C2 boundaries put 15.7 fF between CTOP and OUT and the whole integrator read its coefficient 0.57 % low (coef_bits at tt on the extraction), against a limit of 0.5 %. With the runs, CTOP to OUT is 3.2 fF, and the wiring that each side gains per unit differs by about 0.02 fF (0.369 fF for C1 against 0.389 fF for C2 in the integrator's extraction). No other order with C1 in the centre and equal mean squared distances leaves less.
+
+Inside the C1 columns every group is placed as point-mirrored pairs and, where it can, as quads mirrored left to right as well. The quads are dealt out in order of distance from the centre, so that each bit samples the same spread of distances. The single unit of b0 sits next to the centre, at (-2.16, -2.1) um from it, half a pitch each way, and the one spare position goes to the bottom end of a column, where its plates reach the dummy net. b7 takes the two places that this leaves unpaired, which moves its centroid by (0.03, 0.26) um. Every other group is centred exactly. These errors are returned by `CapArray.centroid_error_um()`, and any group more than half a pitch off centre in x or y is refused.
 
 Dummies never sit between the active units of a column, only at its ends, so that the column strap stays one piece.
 
@@ -32,22 +36,22 @@ The top plates are joined by a TopMetal1 strap per column. At its last unit each
 
 ## Extracted figures
 
-`make bit-weights` extracts the array with Magic (`signoff extract`) and adds up, for each bit, its units by the kit's model and its wiring to CTOP and SUM. At phase 2 these are one node. The feedback side adds the wiring from OUT to SUM and CTOP. The run at this commit gives:
+`make bit-weights` extracts the array with Magic (`signoff extract`) and adds up, for each bit, its units by the kit's model and its wiring to CTOP. A bus's wiring to SUM is left out, because it returns in phase 1. The feedback side adds the wiring from OUT to SUM and CTOP. The run at this commit gives:
 
-| bit | units | wiring to CTOP and SUM (fF) | per unit (fF) |
+| bit | units | wiring to CTOP (fF) | per unit (fF) |
 |---|---|---|---|
 | B0 | 1 | 0.386 | 0.386 |
 | B1 | 2 | 0.772 | 0.386 |
-| B2 | 4 | 1.583 | 0.396 |
-| B3 | 8 | 3.091 | 0.386 |
-| B4 | 16 | 5.966 | 0.373 |
-| B5 | 32 | 12.176 | 0.381 |
-| B6 | 64 | 24.620 | 0.385 |
-| B7 | 128 | 48.619 | 0.380 |
+| B2 | 4 | 1.544 | 0.386 |
+| B3 | 8 | 2.892 | 0.362 |
+| B4 | 16 | 5.963 | 0.373 |
+| B5 | 32 | 12.170 | 0.380 |
+| B6 | 64 | 24.663 | 0.385 |
+| B7 | 128 | 48.777 | 0.381 |
 
-C2 sees 96.7 fF of the same wiring, 0.378 fF per unit, so the wiring scales with the units on both sides. The same run gives a coefficient error of 0.034 % of full scale and a largest |DNL| of 0.033 LSB (at code 128) from the layout alone, with no mismatch and an ideal amplifier. The benches of the whole integrator will measure these rows properly.
+C2 sees 96.8 fF of the same wiring, 0.378 fF per unit, and the feedback side is 2799.16 fF. The same run gives a coefficient error of 0.088 % of full scale and a largest |DNL| of 0.071 LSB (at code 128) from the array alone, with no mismatch and an ideal amplifier. The integrator's own benches measure these rows on the whole cell (doc/sc_integrator.md).
 
-OUT carries about 0.54 pF of wiring besides C2 (0.26 pF to the bit buses, 0.21 pF to VCM and 0.07 pF to the substrate), which the OTA sees as load in phase 2. CTOP and SUM have about 0.1 pF to VCM and the substrate, well inside the 0.6 pF allowed for Cp. The cell is 13,189 um2, the figure cap_array.area_um2 of `signoff run signoff/sc_integrator.toml`.
+OUT carries 0.36 pF of wiring besides C2 in the array, which the OTA sees as load in phase 2. CTOP and SUM have about 0.05 pF each to VCM and the substrate, well inside the 0.6 pF allowed for Cp. The cell is 13,189 um2, the figure cap_array.area_um2 of `signoff run signoff/sc_integrator.toml`.
 
 ## Checks
 

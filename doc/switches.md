@@ -25,7 +25,7 @@ Ron is the small-signal resistance of one gate that is switched on (NMOS gate at
 | bit 2 | 1.5 | 1 | 1.98 | 91.59 | 47.07 | 2.62 | 105.71 at 0.554 | 70.6 | 158.6 |
 | bit 1 | 1 | 1 | 3.23 | 152.31 | 75.10 | 3.91 | 184.11 at 0.552 | 75.1 | 184.1 |
 | bit 0 | 1 | 1 | 3.23 | 152.31 | 75.10 | 3.91 | 184.11 at 0.552 | 75.1 | 184.1 |
-| top | 50 | 10 | 0.05 | 0.64 | 0.43 | 0.06 | 0.79 at 0.542 | 21.6 | 39.4 |
+| top | 12.5 | 5 | 0.21 | 2.74 | 1.75 | 0.25 | 3.92 at 0.533 | 21.9 | 49.0 |
 | reset | 5 | 2 | 0.54 | 24.50 | 13.48 | 0.79 | 26.51 at 0.558 | 67.4 | 132.5 |
 
 ### Ron (kOhm) at ss_hot
@@ -40,12 +40,12 @@ Ron is the small-signal resistance of one gate that is switched on (NMOS gate at
 | bit 2 | 1.5 | 1 | 1.73 | 10.69 | 10.26 | 2.73 | 10.71 at 0.575 | 15.4 | 16.1 |
 | bit 1 | 1 | 1 | 2.78 | 17.06 | 15.97 | 4.05 | 17.06 at 0.569 | 16.0 | 17.1 |
 | bit 0 | 1 | 1 | 2.78 | 17.06 | 15.97 | 4.05 | 17.06 at 0.569 | 16.0 | 17.1 |
-| top | 50 | 10 | 0.04 | 0.18 | 0.18 | 0.07 | 0.18 at 0.58 | 9.0 | 9.1 |
+| top | 12.5 | 5 | 0.19 | 0.79 | 0.75 | 0.27 | 0.79 at 0.566 | 9.4 | 9.9 |
 | reset | 5 | 2 | 0.48 | 2.96 | 2.94 | 0.83 | 3.00 at 0.583 | 14.7 | 15.0 |
 
 ### Ron W against the architecture
 
-Ron W of bit 7 (48 um a device) is set against the architecture's estimates for a transmission gate. Over all the switches Ron W at the crossing and 0.6 V spans 21.6 to 75.1 kOhm um, highest for bit 1.
+Ron W of bit 7 (48 um a device) is set against the architecture's estimates for a transmission gate. Over all the switches Ron W at the crossing and 0.6 V spans 21.9 to 75.1 kOhm um, highest for bit 1.
 
 | point | Ron W (kOhm um) | architecture (kOhm um) |
 |---|---|---|
@@ -72,7 +72,7 @@ The four devices with a terminal on SUM are also run one by one, each with its o
 
 | OUT (V) | into SUM (nA) | OUT drift per period (uV) | top NMOS (nA) | top PMOS (nA) | reset NMOS (nA) | reset PMOS (nA) |
 |---|---|---|---|---|---|---|
-| 0.3 | 0.2235 | -20.66 | -0.0156 | 0.0042 | -0.0017 | 0.2366 |
-| 0.9 | 0.2307 | -21.34 | -0.0156 | 0.0042 | -0.0015 | 0.2436 |
+| 0.3 | 0.2319 | -21.45 | -0.0040 | 0.0010 | -0.0017 | 0.2366 |
+| 0.9 | 0.2392 | -22.12 | -0.0040 | 0.0010 | -0.0015 | 0.2436 |
 
-The larger leakage is 0.231 nA with OUT at 0.9 V, a drift of -21.3 uV per period, and 106 % of it is the reset PMOS.
+The larger leakage is 0.239 nA with OUT at 0.9 V, a drift of -22.1 uV per period, and 102 % of it is the reset PMOS.
