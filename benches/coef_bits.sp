@@ -12,8 +12,8 @@ iref gate 0 5u
 xdut vin vcm out clk rst code0 code1 code2 code3 code4 code5 code6 code7 ibias vdd 0 sc_integrator
 cload out 0 1p
 
-* 2 MHz, phase 1 with CLK low and phase 2 with CLK high
-vclk clk 0 pulse(0 {vdd} 250n 0.2n 0.2n 249.8n 500n)
+* 2 MHz, phase 1 with CLK low and phase 2 with CLK high, 1 ns edges
+vclk clk 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 
 * 14 periods of 500 ns; codes, VIN and RST by period
 vcode0 code0 0 pwl(
@@ -41,10 +41,11 @@ vrst rst 0 pwl(
 + 0 {vdd} 520n {vdd} 521n 0)
 
 * reltol 1e-5 moved no coefficient by more than 0.003 LSB, a 0.5 ns maximum step none by more than
-* 0.005 LSB, and trtol 10 in place of 7 none by more than 0.002 LSB, for 24 % less time
+* 0.005 LSB, and trtol 10 in place of 7 none by more than 0.002 LSB. A 20 ns step with 1 ns CLK
+* edges, against 10 ns and 0.2 ns, moved none by more than 0.018 LSB and took 14 % less time.
 .option reltol=1e-4 trtol=10
 .control
-tran 1n 7250n 0 10n
+tran 1n 7250n 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata coef_bits.dat v(out) v(vin)

@@ -21,8 +21,8 @@ vcode5 code5 0 {vdd}
 vcode6 code6 0 {vdd}
 vcode7 code7 0 {vdd}
 
-* 2 MHz, phase 1 with CLK low and phase 2 with CLK high
-vclk clk 0 pulse(0 {vdd} 250n 0.2n 0.2n 249.8n 500n)
+* 2 MHz, phase 1 with CLK low and phase 2 with CLK high, 1 ns edges as in the coefficient benches
+vclk clk 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 
 * the deviation that ends a walk
 .param stop_dev = 0.01
@@ -35,7 +35,7 @@ vrst rst 0 pwl(0 {vdd} 520n {vdd} 521n 0)
 * VIN - VCM, set by the walk below at every read point
 vin vin vcm dc 0
 
-* as the coefficient benches: reltol 1e-4 and trtol 10
+* as the coefficient benches: reltol 1e-4, trtol 10 and a 20 ns maximum step
 .option reltol=1e-4 trtol=10
 
 .control
@@ -66,7 +66,7 @@ foreach waveform range_high.dat range_low.dat
   let read_time = period * period_s + read_s
   delete all
   stop when time > $&read_time
-  tran 1n 26u 0 10n
+  tran 1n 26u 0 20n
   while level <= last_level
     let after = length(time) - 1
     let before = after - 1

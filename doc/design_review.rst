@@ -27,29 +27,42 @@ First review
      - high
      - each group of the array names its top-plate net; C2's top plate is SUM and its bottom plate OUT
      - tests/test_cap_array_views.py reads every unit's plates back from the GDS and compares them
-       with the netlist. The phase-1 check (OUT moves by less than 0.1 mV, bit 7 steps by half the
-       input step) comes with coef_bits, not built yet.
+       with the netlist. coef_bits on the schematic at tt: OUT moves by 0.0011 mV from 150 ns
+       into phase 1 to the read point, and bit 7 steps by 0.49992 of the input step
+       (doc/sc_integrator.md, Coefficient). Shown.
    * - R2
      - the offset and charge injection walk OUT out of range over a long bench
      - high
      - every multi-period bench starts each measurement from a reset output and prints out_min_v
        and out_max_v
-     - settle and supply start from a reset period and print out_min_v and out_max_v (doc/sc_integrator.md).
-       The test named by the review, coef_sweep at ss_hot with a 3 mV offset patch, is not built.
+     - settle, supply, coef_bits, coef_sweep and range start from a reset period and print
+       out_min_v and out_max_v; coef_sweep resets before every group of codes and prints walk_mv.
+       ``make offset-walk`` (coef_sweep at ss_hot on the schematic, 3 mV added at the OTA's input
+       in a copy): OUT walked 57.5 mV over a group, and no coefficient moved by more than 0.0068 %
+       of full scale against the clean run. Shown.
    * - R3
      - the range bench read the leak of C1's charge, not the coefficient
      - medium
      - the range bench takes the coefficient from a +/- pair of steps at each level; the OTA holds
        A >= 500 at OUT = 0.3 V and 0.9 V
-     - ota_loop prints gain_low_db and gain_high_db, 67.0 dB or more on the extracted OTA at the
-       three corners and 64.6 dB or more at the crossings (doc/ota.md). The range bench on the
-       Verilog-A model is not built.
+     - the range bench on the Verilog-A model with A = 1000 reads 0.800 Vpp, and its deviation at
+       0.9 V matches the charge equation (tests/test_range.py). The architecture's formula is a
+       bound, not a hand value: it gives 0.0498 % where the model reads 0.0000 %, and 26.9 % where
+       it reads -14.5 % with the gain collapsed above 0.8 V. Both comparisons are listed misses.
+       ``make coef-agreement`` holds coef_sweep against coef_bits at tt: 0.057 % of full scale
+       after the leak term, against 0.02 %, a miss (doc/sc_integrator.md, Coefficient).
    * - R4
      - one shrunk MSB unit cannot fail the coefficient error
      - medium
      - msb_unit_shrunk_coef is kept as a listed miss while it escapes; the unit and cell faults fail
        lvs, dnl_bits and coef_error_bits. The array draws each group's units from one unit cell.
-     - the four msb faults. Not built (they come with coef_bits).
+     - ``signoff run`` (the .ci/run of commit 23c6947): msb_unit_shrunk_dnl caught (0.83 to 0.85
+       LSB), msb_cell_shrunk caught (3.75 % to 3.79 %), and msb_unit_shrunk_coef caught at ss_hot
+       only, by 0.0007 % of full scale, because the clean design reads 0.21 % low in the same
+       direction. msb_unit_shrunk_lvs escapes: lvs sums bit 7's parallel units within 1 %, so it
+       stays on signoff/pending with a 'tool:' reason and dalgrid.checks.mim_units stands in
+       (msb_unit_shrunk_units, caught). ``make cell-shrink``: bit 7's extracted change is
+       -100.54 fF against -99.97 fF drawn, 0.57 % apart.
    * - R5
      - the falling full-scale step missed 200 ns, because the slew budget left out Cc and the kick
      - high
@@ -62,7 +75,8 @@ First review
      - exchanging the phases of bit 0's switch is barely caught
      - medium
      - the fault exchanges the phases of bit 7's pair instead
-     - switch_phases_exchanged. Not built (switch pairs).
+     - switch_phases_exchanged in ``signoff run`` (commit 23c6947): caught at every corner,
+       100.6 % to 100.8 % of full scale. Shown.
    * - R7
      - a narrowed pull-down escapes a ratio-1 bitcell
      - medium
@@ -115,15 +129,18 @@ Second review
      - the crossings ran a bench with no switch and no array in it
      - medium
      - ``make crossings`` runs settle and coef_bits for sc_integrator and pattern for preset_sram
-     - ``make crossings`` runs settle and ota_loop on the extracted integrator at ss, -40 C and ff,
-       125 C (both 1.08 V) and with the passives set against the transistors (ss with bcs, ff with
-       wcs). Every settle figure meets 200 ns, the least margin 38 ns at ss with bcs passives
-       (doc/sc_integrator.md). coef_bits and pattern are not built, so the crossings rows stay open.
+     - ``make crossings`` runs settle, coef_bits and ota_loop on the extracted integrator at ss,
+       -40 C and ff, 125 C (both 1.08 V) and with the passives set against the transistors (ss
+       with bcs, ff with wcs). Every figure meets its limit (doc/sc_integrator.md): settle
+       128.2, 140.4, 147.4 and 101.7 ns, and coef_bits 0.260 % of full scale and 0.111 LSB at worst.
+       pattern is not built, so the preset array's crossings row stays open.
    * - S2
      - a lopsided output range passed the 0.6 Vpp row
      - medium
      - swing_vpp is twice the smaller distance from 0.6 V to the 1 % limits
-     - the range bench's test with a one-sided gain collapse. Not built (range).
+     - the range bench on the Verilog-A model with the gain collapsed above 0.8 V only reads
+       0.403 Vpp, twice the short side, while the low side passes 0.3 V (tests/test_range.py).
+       Shown.
    * - S3
      - reads were proved without mismatch against an amplifier with no offset budget
      - high
@@ -161,7 +178,9 @@ Review of the preset array change
      - the CI budget did not count the mismatch runs
      - medium
      - the array's line is measured from one extracted run; 10 samples in CI
-     - the CI table and a timed .ci/run. Not built (preset_sram).
+     - the range walk stops at the first level past 1 % or after 16 levels, and doc/ci_budget.md
+       is rewritten from the timed .ci/run of this change (59 min 2 s at commit 23c6947, then cut further). The preset array's line is
+       not built.
    * - T4
      - a few pattern samples cannot catch a delay at half its margin
      - medium

@@ -469,7 +469,7 @@ def test_deck_is_plain_and_writes_both_sides():
     assert re.search(r"^cload out 0 1p$", deck, re.MULTILINE)
     assert re.search(r"^xmirror ibias gate vdd vdd sg13_lv_pmos", deck, re.MULTILINE)
     assert re.search(r"^\.param stop_dev = 0\.01$", deck, re.MULTILINE)
-    assert re.search(r"^  tran 1n (\S+) 0 10n$", deck, re.MULTILINE)
+    assert re.search(r"^  tran 1n (\S+) 0 20n$", deck, re.MULTILINE)
     assert re.search(r"^foreach waveform range_high\.dat range_low\.dat$", deck, re.MULTILINE)
     assert re.search(r"^  wrdata \$waveform v\(out\) v\(vin\) v\(vcm\)$", deck, re.MULTILINE)
     assert "set wr_singlescale" in deck and "set wr_vecnames" in deck

@@ -7,11 +7,12 @@ from dalgrid.primitives.switch import SwitchPair
 CELL = "top_switches"
 PORTS = ["CTOP", "SUM", "VCM", "OUT", "PH1E", "PH1EB", "PH2E", "PH2EB", "RST", "VDD", "VSS"]
 
-# CTOP to VCM in phase 1 and to SUM in phase 2, 12.5 um a device. The share of the pair's
-# channel charge that lands on SUM as it opens depends on the bit switches' Ron at VIN, so
-# it grows with the code and with |VIN - VCM| whatever the sign. At 50 um that gave 0.79 mV
-# more offset a period at code 255 than at code 0 (a full-scale step, tt, schematic), and 1.3 LSB
-# of DNL in coef_sweep, whose transfers alternate in sign; 25 um gave 0.28 mV and 12.5 um 0.09 mV.
+# CTOP to VCM in phase 1 and to SUM in phase 2, 12.5 um a device. The offset step grows with
+# the code and with |VIN - VCM| whatever the sign, and with the pair's size, which we read as the
+# share of its channel charge that stays on SUM following the bit switches' Ron at VIN. At 50 um
+# the step was 0.79 mV larger at code 255 than at code 0 (a full-scale step, tt, schematic), with 1.3 LSB
+# of DNL in coef_sweep (extracted, with the array's first column order), whose transfers
+# alternate in sign. With the SUM side alone resized, 25 um gave 0.28 mV and 12.5 um 0.09 mV.
 # Settle at ss, -40 C and 1.08 V moved from 107 to 112 ns on the schematic.
 TOP = (2500, 5)
 RESET = (2500, 2)
