@@ -21,7 +21,7 @@ each_gds = @status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.check
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; exit $$status
 
-.PHONY: all check setup views test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units cell-shrink mc mc-spread reltol-check coef-agreement offset-walk crossings ota-slew clock-phases ota-op switch-table bit-weights clean
+.PHONY: all check setup views test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units cell-shrink mc mc-spread reltol-check coef-agreement offset-walk crossings ota-slew clock-phases ota-op switch-table bit-weights quantise-figures clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -128,6 +128,10 @@ switch-table: $(VENV)/.done
 bit-weights: views $(VENV)/.done
 	signoff extract signoff/sc_integrator.toml cap_array
 	$(PYTHON) -m blocks.sc_integrator.bit_weights build/extracted/cap_array.spice
+
+# E(R) of the worked group and the biquad's response before and after refinement, as in doc/quantise.md
+quantise-figures: $(VENV)/.done
+	$(PYTHON) examples/sc_biquad.py --plot doc
 
 clean:
 	rm -rf build spec

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from dalgrid import netlist as spice
+from dalgrid.quantise import quantise_group
 from dalgrid.tech import HORIZONTAL_PITCH, STACKS, VERTICAL_PITCH
 
 # kit's cmim: Metal5 encloses MIM by 0.6 um, TopMetal1 sits 40 nm inside MIM
@@ -68,6 +69,7 @@ class CapArray:
         self.bottom_nets = list(dict.fromkeys(group.bottom for group in self.groups.values()))
         self.pitch = self._pitch()
         self.column_order = column_order
+        self.quantised = None
 
         if placement is not None:
             self.cells = self._read_placement(placement)
@@ -78,6 +80,24 @@ class CapArray:
             self.cells = self._assign()
         self._check_columns()
         self._check_centroids()
+
+    @classmethod
+    def from_values(cls, groups, r_values, total_limit=None, **options):
+        """An array of one capacitor group given as values, the integrating capacitor first.
+
+        groups maps each name to (value, top-plate net, bottom-plate net). The units are those of
+        quantise_group, which is kept as the array's `quantised`.
+        """
+        if not isinstance(groups, dict) or len(groups) < 2:
+            raise ValueError("a capacitor group needs the integrating capacitor and at least one input")
+        for name, value in groups.items():
+            if not isinstance(value, (tuple, list)) or len(value) != 3:
+                raise ValueError(f"group {name!r}: give value, top-plate net and bottom-plate net")
+        result = quantise_group([value[0] for value in groups.values()], r_values, total_limit)
+        units = {name: (count, top, bottom) for (name, (_, top, bottom)), count in zip(groups.items(), result.units)}
+        array = cls(units, **options)
+        array.quantised = result
+        return array
 
     # geometry
 

@@ -4,6 +4,8 @@ dalgrid is a Python library of grid-placed layout primitives for the IHP SG13G2 
 
 The library is proved on two blocks: a trimmable switched-capacitor integrator (sc_integrator) and the 8 x 8 6T array that holds its eight trim presets (preset_sram). The integrator is drawn whole (its array, OTA, switches, clock and bit logic) and passes DRC, LVS and extraction in sign-off, and its coefficient, DNL, range, settling and supply rows are measured after extraction. doc/sc_integrator.md describes it, and doc/cap_array.md, doc/ota.md, doc/switches.md and doc/clock.md its parts.
 
+A capacitor array can also be given as capacitor values instead of unit counts. dalgrid.quantise picks the unit counts by the ratio error of each capacitor group under a unit limit, and can then refine them against a filter's response (`python -m dalgrid.quantise VALUE... --r START:STOP:STEP --limit N`). doc/quantise.md describes it with a biquad of two integrators.
+
 ## Setting up and running
 
 On a fresh machine with the PDK in `$PDK_ROOT` (ihp-sg13g2) and KLayout, Magic, Netgen and ngspice on the PATH:
@@ -22,6 +24,7 @@ On a fresh machine with the PDK in `$PDK_ROOT` (ihp-sg13g2) and KLayout, Magic, 
 | `make coef-agreement` | coef_sweep against the sum of coef_bits' weights at tt |
 | `make offset-walk` | coef_sweep at ss_hot with 3 mV added at the OTA's input in a copy, against the clean run |
 | `make cell-shrink` | bit 7's extracted weight under the msb_cell_shrunk fault against its drawn area and perimeter |
+| `make quantise-figures` | the plots of doc/quantise.md, from examples/sc_biquad.py |
 
 The integrator's Verilog-A model, views/sc_integrator.va, is compiled by OpenVAF into build/osdi/ with the views.
 
@@ -37,7 +40,8 @@ The specification (signoff/*.limits.toml) is locked. It is copied in from the sh
 
 | folder | contents |
 |---|---|
-| dalgrid/ | the library: tech, pcell, export, netlist, primitives (caparray, mosrow, guard, route, strip, switch), checks |
+| dalgrid/ | the library: tech, pcell, export, netlist, quantise, primitives (caparray, mosrow, guard, route, strip, switch), checks |
+| examples/ | uses of the library outside the two blocks (the quantised biquad) |
 | blocks/ | the generators of each block's cells |
 | benches/ | ngspice decks that signoff runs on the extracted cells, and their post scripts |
 | views/ | committed netlists, written by the generators and held equal to the built ones, and the integrator's Verilog-A model |
