@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass
 from decimal import ROUND_HALF_UP, Decimal, InvalidOperation
 
+MOST_R = 100000
+
 
 @dataclass(frozen=True)
 class Row:
@@ -118,6 +120,8 @@ def r_range(text):
     if start <= 0:
         raise ValueError(f"R must be positive, the range starts at {start}")
     count = int((stop - start) / step) + 1
+    if count > MOST_R:
+        raise ValueError(f"the R range gives {count} values, more than {MOST_R}")
     return [start + index * step for index in range(count)]
 
 
@@ -203,6 +207,8 @@ def refine(response, units, target, weights, p, q, sensitivity_limit, tolerance=
         values = response(point_units)
         if len(values) != len(target):
             raise ValueError(f"the response gives {len(values)} points, the target {len(target)}")
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"the response at {list(point_units)} is not finite")
         deviation = deviations(values, target, weights)
         return max(deviation), worst_point(deviation)
 

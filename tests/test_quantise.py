@@ -107,6 +107,7 @@ def test_command_line_table_and_last_line():
     (["1", "2", "--r", "0:2:1"], "R must be positive"),
     (["1", "2", "--r", "1:2"], "not START:STOP:STEP"),
     (["1", "2", "--r", "1:b:1"], "R range bound 'b' is not a number"),
+    (["1", "2", "--r", "1:2:0.00001"], "the R range gives 100001 values, more than 100000"),
     (["6.8", "2.7", "1.4", "1.0", "--r", "1.0:5.0:0.5", "--limit", "11"], "no R meets the limit of 11 units"),
     (["1", "2", "--r", "1:2:1", "--limit", "x"], "invalid int value"),
     (["1", "2"], "the following arguments are required: --r"),
@@ -239,3 +240,9 @@ def test_bad_refine_input_refused(units, target, weights, p, q, limit, message):
 def test_response_of_wrong_length_refused():
     with pytest.raises(ValueError, match="the response gives 2 points, the target 1"):
         refine(lambda units: [0, 0], [1], [1], [1], 1, 1, 1)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_response_not_finite_refused(bad):
+    with pytest.raises(ValueError, match=r"the response at \[2\] is not finite"):
+        refine(lambda units: [bad if units[0] >= 2 else 0.0], [2], [0.0], [1], 1, 1, 1)
