@@ -153,9 +153,10 @@ def normalised_sensitivity(response, units, weights, point, delta=1e-3):
     return sensitivity
 
 
-def one_unit_change(response, units, point, index):
+def one_unit_change(response, units, point, index, here=None):
     """The larger move of the response at the point for one unit up or, where allowed, one down (t' of eq. 14)."""
-    here = response(units)[point]
+    if here is None:
+        here = response(units)[point]
     moves = []
     for step in (1, -1):
         moved = list(units)
@@ -167,12 +168,13 @@ def one_unit_change(response, units, point, index):
 
 def choose_variables(response, units, weights, point, p, sensitivity_limit):
     sensitivity = normalised_sensitivity(response, units, weights, point)
+    here = response(units)[point]
     order = sorted(range(len(units)), key=lambda index: (-abs(sensitivity[index]), index))
     chosen = []
     for index in order:
         if len(chosen) == p:
             break
-        if one_unit_change(response, units, point, index) < sensitivity_limit:
+        if one_unit_change(response, units, point, index, here) < sensitivity_limit:
             chosen.append(index)
     return chosen
 

@@ -88,8 +88,8 @@ class CapArray:
         groups maps each name to (value, top-plate net, bottom-plate net). The units are those of
         quantise_group, which is kept as the array's `quantised`.
         """
-        if not isinstance(groups, dict) or len(groups) < 2:
-            raise ValueError("a capacitor group needs the integrating capacitor and at least one input")
+        if not isinstance(groups, dict):
+            raise ValueError("give the group as a dict of name: (value, top-plate net, bottom-plate net)")
         for name, value in groups.items():
             if not isinstance(value, (tuple, list)) or len(value) != 3:
                 raise ValueError(f"group {name!r}: give value, top-plate net and bottom-plate net")
