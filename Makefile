@@ -12,7 +12,11 @@ TRANSISTOR_CELLS := ota switch_pairs top_switches clock sc_integrator
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCKS := sc_integrator preset_sram
-SOURCES := $(wildcard dalgrid/*.py dalgrid/*/*.py blocks/*/*.py)
+# the merge, the klayout-pex wrapper and the capacitance report draw nothing, so a change to them
+# leaves the layouts alone
+SOURCES := $(filter-out dalgrid/extract.py dalgrid/kpex.py dalgrid/netcap.py,$(wildcard dalgrid/*.py dalgrid/*/*.py blocks/*/*.py))
+# the cells that a bench simulates, as Magic extracts them with parallel fingers merged
+EXTRACTED := $(addprefix build/extracted/,sc_integrator.spice ota.spice)
 
 # prints a stage's time after its recipe, and keeps the recipe's status
 # runs one of dalgrid.checks on every GDS of the rule's prerequisites, and fails if any fails
@@ -21,7 +25,7 @@ each_gds = @status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.check
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; exit $$status
 
-.PHONY: all check setup views test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units cell-shrink mc mc-spread reltol-check coef-agreement offset-walk crossings ota-slew clock-phases ota-op switch-table bit-weights quantise-figures clean
+.PHONY: all check setup views extract merge-check kpex-setup kpex kpex-compare test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units cell-shrink mc mc-spread reltol-check coef-agreement offset-walk crossings ota-slew clock-phases ota-op switch-table bit-weights quantise-figures clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -64,10 +68,25 @@ build/netlist/%.spice: blocks/sc_integrator/%.py $(SOURCES) $(VENV)/.done
 	mkdir -p build/netlist
 	$(PYTHON) -m dalgrid.generate netlist blocks.sc_integrator.$* $@
 
+# Magic's extraction through signoff, then the merge. Given an extracted netlist, signoff extract
+# checks and copies it instead of extracting, so both are emptied here. Logs go in a folder of
+# their own, because signoff extract empties the one it writes to.
+extract: $(EXTRACTED)
+
+build/extracted/magic/sc_integrator.spice: build/gds/sc_integrator.gds $(NETLISTS)
+build/extracted/magic/ota.spice: build/gds/ota.gds build/netlist/ota.spice
+build/extracted/magic/%.spice:
+	signoff extract signoff/sc_integrator.toml $* -D integrator_netlist= -D ota_netlist= \
+		--to build/extracted/magic --out build/extracted/log/$*
+	test -s $@
+
+build/extracted/%.spice: build/extracted/magic/%.spice dalgrid/extract.py $(VENV)/.done
+	$(PYTHON) -m dalgrid.extract $< $@
+
 test: $(VENV)/.done views
 	$(PYTHON) -m pytest -q
 
-signoff: views
+signoff: views extract
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 check-dummy-ring: build/gds/cap_array.gds
@@ -93,7 +112,7 @@ check-wide-metal: $(GDS)
 # promised range: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, and the passives set
 # against the transistors (ss with bcs, ff with wcs)
 CROSSINGS := signoff/sc_integrator_crossings.toml
-crossings: views
+crossings: views extract
 	signoff sim $(CROSSINGS) settle --corner ss_hot --at temp=-40
 	signoff sim $(CROSSINGS) settle --corner ff_cold --at temp=125 --at vdd=1.08
 	signoff sim $(CROSSINGS) settle --corner ss_hot_bcs,ff_cold_wcs
@@ -105,13 +124,13 @@ crossings: views
 	signoff sim $(CROSSINGS) coef_bits --corner ss_hot_bcs,ff_cold_wcs --samples 0
 
 # the OTA's slew on its extracted netlist at the three corners and the two crossings
-ota-slew: views
+ota-slew: views extract
 	signoff sim signoff/sc_integrator.toml ota_slew --corner tt,ss_hot,ff_cold
 	signoff sim signoff/sc_integrator.toml ota_slew --corner ss_hot --at temp=-40
 	signoff sim signoff/sc_integrator.toml ota_slew --corner ff_cold --at temp=125 --at vdd=1.08
 
 # the clock's non-overlap and early lead on the extracted integrator at the three corners and the two crossings
-clock-phases: views
+clock-phases: views extract
 	signoff sim signoff/sc_integrator.toml clock_phases --corner tt,ss_hot,ff_cold
 	signoff sim signoff/sc_integrator.toml clock_phases --corner ss_hot --at temp=-40
 	signoff sim signoff/sc_integrator.toml clock_phases --corner ff_cold --at temp=125 --at vdd=1.08
@@ -152,7 +171,7 @@ cell-shrink: build/gds/cap_array.gds build/netlist/cap_array.spice $(VENV)/.done
 
 # more mismatch samples of coef_bits at tt than CI runs, the worst of each figure with its seed
 SAMPLES ?= 100
-mc: views
+mc: views extract
 	signoff sim signoff/sc_integrator.toml coef_bits --corner tt --samples $(SAMPLES) --out build/mc
 	$(PYTHON) -m blocks.sc_integrator.mc_report build/mc/spec/coef_bits
 
@@ -163,7 +182,7 @@ mc-spread:
 
 # each coefficient bench at tt with reltol 1e-4 and 1e-5
 RELTOL := build/reltol/reltol.toml
-reltol-check: views
+reltol-check: views extract
 	mkdir -p build/reltol
 	for bench in coef_bits coef_sweep; do \
 		sed 's/^\.option reltol=1e-4 trtol=10$$/.option reltol=1e-5 trtol=10/' benches/$$bench.sp > build/reltol/$$bench.sp && \
@@ -178,13 +197,78 @@ reltol-check: views
 		$(PYTHON) -m blocks.sc_integrator.reltol_check build/reltol/$$bench/spec/$$bench/tt \
 			build/reltol/$${bench}_fine/spec/$${bench}_fine/tt || status=1; done; exit $$status
 
-# coef_sweep against the sum of coef_bits' weights at tt, with the OTA's open-loop gain from ota_loop
-coef-agreement: views
+# klayout-pex, the second extraction, in a venv of Python 3.12 (0.6.12 needs 3.12 or later). It runs
+# on a flattened copy, because in the hierarchy a via stack's Metal5 splits a MIM unit's bottom plate
+# and klayout-pex loses the unit.
+KPEX := build/kpex
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_NETLIST := $(KPEX)/run/sc_integrator_flat__sc_integrator/sc_integrator_k25d_pex_netlist.spice
+NETS := sum ctop OUT b0 b1 b2 b3 b4 b5 b6 b7
+PAIRS := --pair ctop,sum --pair b6,b7 --pair sum,OUT
+
+kpex-setup: $(KPEX)/venv/.done
+
+$(KPEX)/venv/.done:
+	rm -rf $(KPEX)/venv
+	$(KPEX_PYTHON) -m venv $(KPEX)/venv
+	$(KPEX)/venv/bin/pip install --quiet --no-cache-dir klayout-pex==0.6.12
+	touch $@
+
+$(KPEX)/sc_integrator_flat.gds: build/gds/sc_integrator.gds dalgrid/kpex.py $(VENV)/.done
+	mkdir -p $(KPEX)
+	$(PYTHON) -m dalgrid.kpex flatten $< $@
+
+$(KPEX_NETLIST): $(KPEX)/sc_integrator_flat.gds $(KPEX)/venv/.done
+	rm -rf $(KPEX)/run
+	cd $(KPEX) && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 KLAYOUT_PATH=$(KIT_KLAYOUT) venv/bin/kpex extract \
+		--pdk ihp-sg13g2 --gds sc_integrator_flat.gds --cell sc_integrator --out-dir run \
+		--2.5D --blackbox true --mode CC --threads 1 > kpex.log 2>&1 || { tail -20 kpex.log; exit 1; }
+	test -s $@
+
+# the schematic's ports and the kit's subcircuits, every MIM unit an X cap_cmim line, then the merge
+$(KPEX)/wrapped.spice: $(KPEX_NETLIST) build/netlist/sc_integrator.spice dalgrid/kpex.py
+	$(PYTHON) -m dalgrid.kpex wrap $< build/netlist/sc_integrator.spice $@
+
+$(KPEX)/sc_integrator.spice: $(KPEX)/wrapped.spice dalgrid/extract.py
+	$(PYTHON) -m dalgrid.extract $< $@
+
+kpex: $(KPEX)/sc_integrator.spice
+
+# coef_bits and settle at tt on klayout-pex's netlist, beside the last sign-off run's figures on
+# Magic's, each held to its rows; then the wiring capacitance of the main nets under both
+kpex-compare: kpex extract
+	signoff sim signoff/sc_integrator.toml coef_bits settle --corner tt --samples 0 \
+		-D integrator_netlist=$(KPEX)/sc_integrator.spice --out $(KPEX)/sim > $(KPEX)/sim.txt
+	$(PYTHON) -m blocks.sc_integrator.extraction_compare build/signoff/sc_integrator $(KPEX)/sim \
+		--bench coef_bits --bench settle --limits signoff/sc_integrator.limits.toml --names Magic klayout-pex
+	$(PYTHON) -m dalgrid.netcap build/extracted/sc_integrator.spice $(NETS) $(PAIRS)
+	$(PYTHON) -m dalgrid.netcap $(KPEX)/sc_integrator.spice $(NETS) $(PAIRS)
+
+# coef_bits at tt on Magic's extraction as it comes and with its fingers merged, each run on a core
+# of its own; every bit weight must agree within 0.01 LSB
+MERGE := build/merge_check
+merge-check: views extract
+	rm -rf $(MERGE) && mkdir -p $(MERGE)
+	taskset -c 0 signoff sim signoff/sc_integrator.toml coef_bits --corner tt --samples 0 -j 1 \
+		-D integrator_netlist=build/extracted/magic/sc_integrator.spice --out $(MERGE)/unmerged > $(MERGE)/unmerged.txt & first=$$!; \
+	taskset -c 1 signoff sim signoff/sc_integrator.toml coef_bits --corner tt --samples 0 -j 1 \
+		--out $(MERGE)/merged > $(MERGE)/merged.txt & second=$$!; \
+	wait $$first; one=$$?; wait $$second; two=$$?; test $$one = 0 && test $$two = 0
+	$(PYTHON) -m blocks.sc_integrator.run_cost $(MERGE)/unmerged
+	$(PYTHON) -m blocks.sc_integrator.run_cost $(MERGE)/merged
+	$(PYTHON) -m blocks.sc_integrator.extraction_compare $(MERGE)/unmerged $(MERGE)/merged --bench coef_bits \
+		--limits signoff/sc_integrator.limits.toml --within 0.01 --figures 'weight*_lsb' --names unmerged merged
+
+# coef_sweep against the sum of coef_bits' weights at tt, with the OTA's open-loop gain from ota_loop;
+# NETLIST=build/kpex/sc_integrator.spice runs it on klayout-pex's netlist (after make kpex)
+AGREEMENT := build/agreement$(if $(NETLIST),_$(notdir $(patsubst %/,%,$(dir $(NETLIST)))))
+coef-agreement: views extract
 	for bench in coef_bits coef_sweep ota_loop; do \
-		signoff sim signoff/sc_integrator.toml $$bench --corner tt --samples 0 --out build/agreement/$$bench || exit 1; done
-	gain=$$(awk -F, '$$1 == "loop_gain" && $$2 == "tt" {print $$3}' build/agreement/ota_loop/spec/values.csv); \
-	test -n "$$gain" && $(PYTHON) -m blocks.sc_integrator.coef_agreement build/agreement/coef_sweep/spec/coef_sweep/tt/codes.csv \
-		build/agreement/coef_bits/spec/coef_bits/tt/codes.csv --gain-db $$gain
+		signoff sim signoff/sc_integrator.toml $$bench --corner tt --samples 0 --out $(AGREEMENT)/$$bench \
+			$(if $(NETLIST),-D integrator_netlist=$(NETLIST)) || exit 1; done
+	gain=$$(awk -F, '$$1 == "loop_gain" && $$2 == "tt" {print $$3}' $(AGREEMENT)/ota_loop/spec/values.csv); \
+	test -n "$$gain" && $(PYTHON) -m blocks.sc_integrator.coef_agreement $(AGREEMENT)/coef_sweep/spec/coef_sweep/tt/codes.csv \
+		$(AGREEMENT)/coef_bits/spec/coef_bits/tt/codes.csv --gain-db $$gain
 
 # coef_sweep at ss_hot on the schematic, clean and with 3 mV added at the OTA's input in a copy
 OFFSET := build/offset_walk

@@ -251,3 +251,55 @@ range. The integrator's settle and supply benches (doc/sc_integrator.md) cover R
      - crossover_mhz of ota_loop: 8.96 MHz at ss_hot on the extracted OTA, phase margin 63.4 degrees
        or more at the three corners. settle meets 200 ns at every corner and crossing
        (doc/sc_integrator.md). Shown.
+
+Third turn: extraction, CI budget and calibration
+-------------------------------------------------
+
+Extraction (doc/extraction.md) covers X1 to X3. X4 and X5 belong to the calibration bench, which
+is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - shown by, and state
+   * - X1
+     - klayout-pex on every fault copy, about 52 core-minutes, was left out of the CI budget
+     - high
+     - the gate is Magic's extraction from ``signoff extract``, merged (seconds a copy); klayout-pex
+       runs once in CI on the clean integrator with coef_bits and settle at tt on it, and
+       extraction:klayout_pex stays on signoff/pending with that reason
+     - .ci/run timed under ``taskset -c 0,1`` and doc/ci_budget.md rewritten from its run folders
+       (``python -m blocks.sc_integrator.run_cost``). Shown.
+   * - X2
+     - a fallback to signoff's own extraction loses the merge and flips a fault's pending row
+     - high
+     - every fault whose build changes a layout runs ``make extract``, the flow of the clean
+       design; the extracted netlists are named by ``extracted`` in signoff/sc_integrator.toml, so
+       signoff never extracts for the benches on its own. The flow change and the pending rows it
+       moves (the offset's figure) are one commit
+     - the faults of ``signoff run``: eight of nine caught, msb_unit_shrunk_coef at 0.507 % at
+       ss_hot, and msb_unit_shrunk_lvs on its 'tool:' row as before. guard_ring_removed is judged
+       by its own check and its layout no longer matches the schematic, so its build leaves the
+       extraction out. Shown.
+   * - X3
+     - a klayout-pex netlist with MIMs as C lines carries no MIM mismatch
+     - medium
+     - dalgrid.kpex writes every MIM unit as an X cap_cmim line
+     - tests/test_kpex.py: two seeds give different B7 capacitances on a small netlist in
+       klayout-pex's form. coef_bits on 40 samples on the klayout-pex netlist: bit 7 against C2
+       spreads by 0.0379 % against 0.0416 % by hand (ratio 0.91). Shown.
+   * - X4
+     - the lean weight periods walk OUT to the rail
+     - medium
+     - MSB first with the sign alternated bit by bit, target 0.375
+     - the calibration bench. Not built.
+   * - X5
+     - a pick inside .control cannot call the calibration module
+     - medium
+     - calibrate is a command bench around two decks with one seed
+     - the calibration bench. Not built.

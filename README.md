@@ -21,18 +21,20 @@ On a fresh machine with the PDK in `$PDK_ROOT` (ihp-sg13g2) and KLayout, Magic, 
 | `make mc SAMPLES=N` | coef_bits on N mismatch samples at tt, with the worst sample of each figure and its seed |
 | `make mc-spread` | the same report on the 40 samples of the last `signoff run`, with bit 7's spread against the kit's MIM mismatch |
 | `make reltol-check` | coef_bits and coef_sweep at tt with reltol 1e-4 and 1e-5 |
-| `make coef-agreement` | coef_sweep against the sum of coef_bits' weights at tt |
+| `make coef-agreement` | coef_sweep against the sum of coef_bits' weights at tt (on klayout-pex's netlist with `NETLIST=build/kpex/sc_integrator.spice`) |
+| `make merge-check` | coef_bits at tt on Magic's extraction with and without its fingers merged, each on a core of its own |
+| `make kpex` | klayout-pex's extraction of the integrator, wrapped and merged, in build/kpex/ |
 | `make offset-walk` | coef_sweep at ss_hot with 3 mV added at the OTA's input in a copy, against the clean run |
 | `make cell-shrink` | bit 7's extracted weight under the msb_cell_shrunk fault against its drawn area and perimeter |
 | `make quantise-figures` | the plots of doc/quantise.md, from examples/sc_biquad.py |
 
 The integrator's Verilog-A model, views/sc_integrator.va, is compiled by OpenVAF into build/osdi/ with the views.
 
-`make` installs what it needs into build/: a venv for the tests and the netlist writer, and laygo2 with matplotlib for KLayout's own Python (its version is read from KLayout, then `pip install --target build/pylib`). CI runs `.ci/run`, which also installs the system packages it uses and prints the open items at the end.
+`make` installs what it needs into build/: a venv for the tests and the netlist writer, and laygo2 with matplotlib for KLayout's own Python (its version is read from KLayout, then `pip install --target build/pylib`). `make kpex-setup` installs klayout-pex 0.6.12 into a venv of Python 3.12 (KPEX_PYTHON, by default /root/.pyenv/versions/3.12.1/bin/python), because it needs 3.12 or later. CI runs `.ci/run`, which also installs the system packages it uses and prints the open items at the end.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that the project needs but does not contain. `make` runs `signoff run signoff/NAME.toml` for each block. Only SIGNOFF PASS, the last line of its output, means a block is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell, view and fault not met or not built yet.
+The project is signed off by `signoff`, a tool installed on the machine that the project needs but does not contain. `make` runs `make extract` and then `signoff run signoff/NAME.toml` for each block. The benches simulate build/extracted/CELL.spice, Magic's extraction from `signoff extract` with parallel transistor fingers merged into one instance with m = N (dalgrid.extract). CI also extracts the integrator with klayout-pex and runs coef_bits and settle at tt on it beside Magic's figures (`make kpex-compare`). doc/extraction.md compares the two. Only SIGNOFF PASS, the last line of its output, means a block is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell, view and fault not met or not built yet.
 
 The specification (signoff/*.limits.toml) is locked. It is copied in from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` each time the lock changes, and is never edited here.
 
@@ -40,7 +42,7 @@ The specification (signoff/*.limits.toml) is locked. It is copied in from the sh
 
 | folder | contents |
 |---|---|
-| dalgrid/ | the library: tech, pcell, export, netlist, quantise, primitives (caparray, mosrow, guard, route, strip, switch), checks |
+| dalgrid/ | the library: tech, pcell, export, netlist, quantise, primitives (caparray, mosrow, guard, route, strip, switch), checks, and the extraction tools (extract, kpex, netcap) |
 | examples/ | uses of the library outside the two blocks (the quantised biquad) |
 | blocks/ | the generators of each block's cells |
 | benches/ | ngspice decks that signoff runs on the extracted cells, and their post scripts |

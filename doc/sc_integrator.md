@@ -82,8 +82,10 @@ in the via stacks, a short Metal4 jog from the pair and the array's own TopMetal
 
 ## Results
 
-All figures below are on the netlist that signoff extracts from the layout (Magic, capacitance
-only). The corners come from `signoff run signoff/sc_integrator.toml`, and the crossings from
+All figures below are on Magic's capacitance-only extraction of the layout. The runs they name
+simulated it finger by finger. Sign-off now simulates the same extraction with parallel fingers
+merged (doc/extraction.md), which moved no row figure at a corner by more than 0.011 LSB or
+0.005 % of full scale. The corners come from `signoff run signoff/sc_integrator.toml`, and the crossings from
 `make crossings`, which runs signoff/sc_integrator_crossings.toml (the same design with two more
 corners, the passives set against the transistors).
 
@@ -210,7 +212,10 @@ over the samples, so |mean| + 3 sigma is 9.46 mV against the 3 mV of the stretch
 stretch row kept on signoff/pending. Bit 7's weight against C2 spreads by 0.0395 % (one sigma),
 against 0.385 % x sqrt(1/128 + 1/256) = 0.0416 % by hand from the kit's MIM mismatch (1 % over the
 square root of the unit's area), a ratio of 0.95, inside the 25 % that shows the mismatch applied
-once. `make mc-spread` makes the same report from the samples of the last `signoff run`.
+once. `make mc-spread` makes the same report from the samples of the last `signoff run`. With
+fingers merged the draws change (doc/extraction.md): `make mc-spread` after `signoff run` on the
+merged netlist gives the error 0.271 % (seed 36), the DNL 0.205 LSB (seed 36), an offset mean of
+1.27 mV and sigma of 2.43 mV, so 8.57 mV, and bit 7's spread 0.0391 % (ratio 0.94).
 
 **Checks on the benches.**
 
@@ -341,14 +346,15 @@ drawn change of area and perimeter (1.5 fF/um2 and 40 aF/um): -100.54 fF against
 
 ## Cost
 
-One period of the extracted integrator costs about 2.5 core-seconds at the coefficient benches'
-settings and 4.9 at settle's 0.5 ns step. doc/ci_budget.md gives the table and the timed CI run.
+One period of the extracted integrator costs about 1.7 core-seconds at the coefficient benches'
+settings with its fingers merged, and about 2.8 finger by finger (doc/extraction.md).
+doc/ci_budget.md gives the table and the timed CI run.
 
 ## Not done
 
 The calibration bench, noise and psrr are not built, so their rows stay on signoff/pending. The
-offset stretch row is unmet (9.46 mV against 3 mV). klayout-pex was not run on the integrator, no
-LEF was written, and antenna and density rules were not run. The range walk stops after 16 levels,
+offset stretch row is unmet (8.57 mV against 3 mV on the merged extraction). klayout-pex runs in CI
+beside Magic's extraction but is not the sign-off extraction (doc/extraction.md), no LEF was written, and antenna and density rules were not run. The range walk stops after 16 levels,
 so where it never leaves 1 % (tt, above) the swing it prints is a floor, not the range. The
 agreement of coef_sweep with coef_bits misses its 0.02 % by about three times, as described
 above.
