@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from dalgrid import extract
+
 TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 TRANSISTOR_SIZES = ("w", "l", "ad", "as", "pd", "ps")
 TRANSISTOR_OPTIONAL = ("ng", "m")
@@ -62,18 +64,11 @@ def flatten(source, target, cell_name=None):
 
 def statements(text, source):
     """(line number, words) of each statement, + continuations joined."""
-    current = None
-    for count, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+"):
-            if current is None:
-                raise KpexError(f"{source}:{count}: a continuation line with nothing to continue")
-            current[1].extend(line[1:].split())
-            continue
-        if current is not None:
-            yield current
-        current = (count, line.split())
-    if current is not None:
-        yield current
+    try:
+        for count, line, _ in extract.statements(text, source):
+            yield count, line.split()
+    except extract.NetlistError as error:
+        raise KpexError(str(error)) from None
 
 
 def read(path):
