@@ -1,6 +1,5 @@
 """dalgrid.kpex: the klayout-pex netlist wrapped with the schematic's ports and the kit's subcircuits."""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -155,7 +154,6 @@ def b7_farads(folder, seed):
     return ngspice.read_values(folder / "farads.txt", ["farads"])["farads"]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the PATH, so the kit's MIM mismatch cannot be run")
 def test_mim_mismatch_follows_the_seed(tmp_path, monkeypatch):
     monkeypatch.setenv("OMP_NUM_THREADS", "1")
     first = b7_farads(tmp_path / "seed_1", 1) * 1e15
