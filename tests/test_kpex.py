@@ -26,7 +26,7 @@ def run(tmp_path, capsys, extracted, schematic=SCHEMATIC):
 # flat copy
 
 def test_flatten_keeps_shapes_and_labels(tmp_path, capsys):
-    db = pytest.importorskip("klayout.db")
+    import klayout.db as db
     layout = db.Layout()
     unit, top = layout.create_cell("unit"), layout.create_cell("top")
     metal = layout.layer(8, 0)
