@@ -273,8 +273,9 @@ is not built.
      - the gate is Magic's extraction from ``signoff extract``, merged (seconds a copy); klayout-pex
        runs once in CI on the clean integrator with coef_bits and settle at tt on it, and
        extraction:klayout_pex stays on signoff/pending with that reason
-     - .ci/run timed under ``taskset -c 0,1`` and doc/ci_budget.md rewritten from its run folders
-       (``python -m blocks.sc_integrator.run_cost``). Shown.
+     - the .ci/run of commit 9464831 under ``taskset -c 0,1``: 44 min 21 s in all (54 min 10 s
+       before the merge), of which klayout-pex and its two benches took 4 min 40 s. doc/ci_budget.md
+       is rewritten from its run folders (``python -m blocks.sc_integrator.run_cost``). Shown.
    * - X2
      - a fallback to signoff's own extraction loses the merge and flips a fault's pending row
      - high
@@ -282,8 +283,8 @@ is not built.
        design; the extracted netlists are named by ``extracted`` in signoff/sc_integrator.toml, so
        signoff never extracts for the benches on its own. The flow change and the pending rows it
        moves (the offset's figure) are one commit
-     - the faults of ``signoff run``: eight of nine caught, msb_unit_shrunk_coef at 0.507 % at
-       ss_hot, and msb_unit_shrunk_lvs on its 'tool:' row as before. guard_ring_removed is judged
+     - the faults in the .ci/run of commit 9464831: eight of nine caught, msb_unit_shrunk_coef at
+       0.507 % at ss_hot, and msb_unit_shrunk_lvs on its 'tool:' row as before. guard_ring_removed is judged
        by its own check and its layout no longer matches the schematic, so its build leaves the
        extraction out. Shown.
    * - X3
@@ -291,8 +292,9 @@ is not built.
      - medium
      - dalgrid.kpex writes every MIM unit as an X cap_cmim line
      - tests/test_kpex.py: two seeds give different B7 capacitances on a small netlist in
-       klayout-pex's form. coef_bits on 40 samples on the klayout-pex netlist: bit 7 against C2
-       spreads by 0.0379 % against 0.0416 % by hand (ratio 0.91). Shown.
+       klayout-pex's form. coef_bits on 40 samples at tt on the klayout-pex netlist (``signoff sim``
+       in the work tree, build/kpex_mc): bit 7 against C2 spreads by 0.0379 % against 0.0416 % by
+       hand (ratio 0.91). Shown.
    * - X4
      - the lean weight periods walk OUT to the rail
      - medium

@@ -6,55 +6,87 @@ simulation budget is counted in core-minutes and halved for the wall clock.
 
 ## Cost of a period
 
-The extracted integrator has 400 devices (Magic gives every finger a device of its own), 612 MIM
-units and about 1,300 wiring capacitors. A period of it costs, on one ngspice thread at tt:
+The benches simulate Magic's extraction with parallel fingers merged (doc/extraction.md): 234
+transistor instances in place of 380, 616 MIM units and about 1,300 wiring capacitors. One thread
+at tt, with the coefficient benches' settings (20 ns maximum step, 1 ns CLK edges, reltol 1e-4,
+trtol 10), takes:
 
-| bench settings | core-seconds a period | used by |
+| run | finger by finger | merged |
+|---|---|---|
+| coef_bits at tt, 14 periods, `make merge-check`, each run alone on a core | 45.1 s and 44.2 s | 30.8 s and 27.4 s |
+| the same, a period (less about 5 s for the netlist and the operating point) | about 2.8 s | about 1.7 s |
+| coef_sweep at tt, 274 periods, in .ci/run beside the other simulations | 825 s (commit 93cd157) | 538 s (commit 9464831) |
+| the same, a period | 3.0 s | 1.95 s |
+
+The periods in CI cost more than alone, because two simulations share the machine's memory and
+caches. Merging saved a third in both.
+
+## Bench settings
+
+These were timed before the merge, finger by finger, each pair of runs side by side on two idle
+cores (coef_bits at tt through `signoff sim` on edited copies of its deck):
+
+| bench settings | core-seconds a period, finger by finger | used by |
 |---|---|---|
 | 0.5 ns maximum step, default reltol | 4.9 | settle, supply |
 | 10 ns maximum step, default reltol | 1.2 | none any more |
-| 10 ns maximum step, reltol 1e-4 | 3.3 | coef_sweep, coef_bits and range until this change |
+| 10 ns maximum step, reltol 1e-4 | 3.3 | none any more |
 | 10 ns maximum step, reltol 1e-4, trtol 10 | 3.4 | coef_sweep, coef_bits, range at commit 23c6947 |
 | 20 ns maximum step, 1 ns CLK edges, reltol 1e-4, trtol 10 | about 2.9 | coef_sweep, coef_bits, range |
 
-Each run costs about 5 s more for reading the netlist and the operating point. Most of a period's
-time points sit within 20 ns of the clock edges (about 200 of 312 at tt), so the maximum step
-matters little, and the device evaluation takes most of the time. The plan's 1.34 s a period was
-timed with 198 transistors. The coefficient benches need reltol 1e-4: at the default 1e-3 coef_bits'
-error moved by 0.06 LSB and OUT drifted by 4 mV in phase 1 from the integration alone. trtol 10
-in place of the default 7 moved no coefficient of coef_bits by more than 0.0012 LSB, and a 20 ns
-maximum step with 1 ns CLK edges none by more than 0.018 LSB while saving 14 % (coef_bits at tt
-through `signoff sim` on edited copies of its deck, build/num, each pair of runs side by side on
-two idle cores). In the timed CI runs below trtol 10 saved far less than the 24 % it saved by
-hand, because other simulations shared the machine.
+Most of a period's time points sit within 20 ns of the clock edges (about 200 of 312 at tt), so
+the maximum step matters little, and the device evaluation takes most of the time. The
+coefficient benches need reltol 1e-4: at the default 1e-3 coef_bits' error moved by 0.06 LSB and
+OUT drifted by 4 mV in phase 1 from the integration alone. trtol 10 in place of the default 7
+moved no coefficient of coef_bits by more than 0.0012 LSB, and a 20 ns maximum step with 1 ns CLK
+edges none by more than 0.018 LSB while saving 14 %.
 
 ## Table
 
-The figures are the core-seconds of each run of the .ci/run of commit 23c6947 (the second run
-below), read from the times of its run folders.
+The core-minutes of each stage are those of the .ci/run of commit 9464831, read from its run
+folders with `python -m blocks.sc_integrator.run_cost build/signoff/sc_integrator` (a step's time is
+from its NAME.log.cmd to the last write of its NAME.log). The column before the merge is the same
+reading of the .ci/run of commit 93cd157.
 
-| stage | runs | periods a run | core-minutes |
-|---|---|---|---|
-| coef_sweep, 3 corners | 3 | 274 | 46.9 |
-| coef_bits, 3 corners and 40 samples | 43 | 14 | 27.4 |
-| range, 3 corners | 3 | about 100 | 13.8 |
-| settle, supply, ota_loop, 3 corners | 9 | | 3.3 |
-| faults (4 on coefficient rows, comp_cap_opened, 4 on layout checks) | | | 8.1 (wall, run one after another) |
-| drc, lvs and pex of six cells | | | under 1 (14 s, 10 s and 10 s alone) |
-| install, views, tests and own checks | | | about 3 |
+| stage | runs | periods a run | core-minutes before | core-minutes now |
+|---|---|---|---|---|
+| coef_sweep, 3 corners | 3 | 274 | 40.6 | 28.7 |
+| coef_bits, 3 corners and 40 samples | 43 | 14 | 26.2 | 20.4 |
+| range, 3 corners | 3 | about 100 | 13.6 | 8.8 |
+| settle, supply, ota_loop, 3 corners | 9 | | 3.5 | 1.9 |
+| faults: 5 on specification rows (their copies' builds, extraction and runs) | 15 | | 21.4 | 12.9 |
+| faults: 4 on layout checks, and the clean commands | | | 1.2 | 1.9 |
+| drc | | | 0.5 | 9.0 |
+| lvs, pex and `signoff extract` of the cells | | | 0.5 | 0.3 |
+| klayout-pex on the integrator, its wrapper and merge | 1 | | | 4.2 |
+| coef_bits and settle at tt on klayout-pex's netlist | 2 | | | 0.7 |
+| `make extract` and the merge | | | | under 0.1 (4.6 s alone) |
 
-calibrate (20 samples), noise and psrr are not built. With the 20 ns step and 1 ns edges the
-coefficient benches and the range should take about 14 % less, some 12 core-minutes.
+spec/ took 59.8 core-minutes over 30.9 minutes (1.94 cores busy), against 83.8 over 43.4 before.
+The faults' figures count the steps inside each copy's own sign-off run, which use both cores.
+
+drc's BEOL pass (back.log, `run_mode=flat`, one thread) took 528 s in this run, 13 s in the run of
+commit 93cd157 and 754 s in that of commit 4363f85, on the same layouts. The cause was not found.
+It runs beside the benches, so it takes a core from them for that long.
+
+calibrate (20 samples), noise and psrr are not built. The plan counts about 14 core-minutes for
+calibrate and 8 for noise and psrr with fingers merged, and at most 15 for preset_sram.
 
 ## Measured runs
 
-| commit | what changed | .ci/run under `taskset -c 0,1` | spec | faults |
+| commit | what changed | .ci/run under `taskset -c 0,1` | signoff stage | klayout-pex stage |
 |---|---|---|---|---|
-| d458e3d | coefficient benches at reltol 1e-4, 21.5 and 290 periods | 61 min 12 s | 49.5 min | 9.8 min |
-| 23c6947 | trtol 10, 14 and 274 periods, range at reltol 1e-4 | 59 min 2 s | 47.8 min | 8.1 min |
+| d458e3d | coefficient benches at reltol 1e-4, 21.5 and 290 periods | 61 min 12 s | | |
+| 23c6947 | trtol 10, 14 and 274 periods, range at reltol 1e-4 | 59 min 2 s | | |
+| 93cd157 | 20 ns step and 1 ns CLK edges, the quantiser | 54 min 10 s | 51 min 37 s | |
+| 9464831 | fingers merged, klayout-pex beside it | 44 min 21 s | 36 min 37 s | 4 min 40 s |
 
-Each ran on a fresh clone with ../shared beside it and an empty HOME, while other simulations of
-this issue ran on the other cores, which slowed the CI runs by an amount that was not measured.
-The first overran the 60 minutes and the second came within one, which is why the coefficient
-benches moved to a 20 ns step and 1 ns CLK edges. The commit that brings them was timed after this
-file was written.
+The last two ran on a fresh clone with ../shared beside it and an empty HOME, with nothing else
+running on the machine. The first two shared it with other simulations of their issue. The
+install stage grew from 29 s to 66 s with the klayout-pex venv.
+
+With calibrate, noise and psrr at the plan's figures the integrator comes to about 44 + 11 = 55
+minutes on two cores, and preset_sram's 15 core-minutes would add 7.5 more. That is past the
+hour, so the plan is to be reviewed before those benches are added to CI. The reserves are the
+range walk (16 levels a side where 12 reach the specification's 0.3 V and 0.9 V), the periods of
+the stretch benches, and drc's BEOL pass if its long runs can be explained.

@@ -23,9 +23,10 @@ the OTA from 100 to 36 (`make extract`).
 
 The kit's subcircuit passes m to the PSP device as its multiplier and divides the threshold and
 mobility mismatch by sqrt(m w l), so a merged group draws the mismatch of its total area, as the
-separate fingers do. Only the width offset becomes common to the group, which is small and makes
-the group a little more pessimistic. Since the draws differ from finger-by-finger draws, each
-mismatch sample changes, but not the spread.
+separate fingers do. Only the width and length offsets become common to the group, which is small
+and makes the group a little more pessimistic. Since the draws differ from finger-by-finger draws,
+each mismatch sample changes, while the spread stays about the same (the offset's sigma over 40
+samples is 2.43 mV merged against 2.60 mV finger by finger).
 
 A netlist that cannot be read (a transistor without four nets or with a size that is no number, a
 parameter without a value, a .subckt without .ends, a file that is not text) stops the merge with
@@ -52,10 +53,10 @@ of the post script and 1.7 s of signoff's own extraction and match, the rest bei
 start. A run is 14 periods plus about 5 s for reading the netlist and the operating point, so a
 period takes about 2.8 s unmerged and 1.7 s merged on one thread. The weights move by time-step
 noise only. The DNL moves by 0.011 LSB because code 192 sums the moves of the six small bits
-(-0.008 LSB) and bit 6 (+0.002 LSB).
+(-0.009 LSB) and bit 6 (+0.002 LSB).
 
-Over the whole sign-off run the merge moved no row figure at a corner by more than 0.011 LSB or
-0.005 % of full scale, settling by at most 0.1 ns and the supply current by at most 0.12 uA. The
+Between the .ci/run of commit 93cd157 (finger by finger) and that of commit 9464831 (merged), the
+merge moved no row figure at a corner by more than 0.011 LSB or 0.005 % of full scale, settling by at most 0.1 ns and the supply current by at most 0.12 uA. The
 mismatch rows moved more from sample to sample (coef_error_mc 0.257 % to 0.271 % at its worst
 sample, dnl_mc 0.204 to 0.205 LSB), and the stretch offset went from 9.47 mV to 8.57 mV
 (|mean| + 3 sigma over 40 samples), because the draws changed. msb_unit_shrunk_coef is caught at
@@ -71,10 +72,11 @@ splits the unit's bottom plate and klayout-pex drops the unit. The command is
     kpex extract --pdk ihp-sg13g2 --gds sc_integrator_flat.gds --cell sc_integrator \
         --out-dir run --2.5D --blackbox true --mode CC --threads 1
 
-`--blackbox true` keeps the kit's MIM model and adds only the wiring. The run takes 4 min 20 s on
-one core and 413 MB, and finds 190 NMOS and 190 PMOS fingers, 612 unit MIMs, the 4 Cc units and
-9 rppd segments, the same as Magic. Its own LVS against a dummy schematic is not used, because
-signoff matches the netlist to the schematic when it simulates it.
+`--blackbox true` keeps the kit's MIM model and adds only the wiring. The run took 4 min 20 s on
+one core and 413 MB in the work tree, and 4 min 6 s in the .ci/run of commit 9464831. It finds
+190 NMOS and 190 PMOS fingers, 612 unit MIMs, the 4 Cc units and 9 rppd segments, the same as
+Magic. Its own LVS against a dummy schematic is not used, because signoff matches the netlist
+to the schematic when it simulates it.
 
 `python -m dalgrid.kpex wrap` gives the netlist the schematic's name and port order and turns the
 16 labelled nets of the child cells that klayout-pex exports as ports (B0 to B7, SUM, CTOP and the
@@ -91,8 +93,10 @@ whole integrator, 40 samples of coef_bits at tt (`signoff sim ... coef_bits --co
 
 ### Capacitance of the main nets
 
-From `make kpex-compare` (dalgrid.netcap on both merged netlists). Totals are every wiring
-capacitor on the net, and the rails are VSS, VDD and 0.
+From the .ci/run of commit 9464831 (dalgrid.netcap on both merged netlists, in
+`make kpex-compare`). Totals are every wiring capacitor on the net, and the rails are VSS, VDD
+and 0. The sums to the bit buses and CTOP to OUT below came from `python -m dalgrid.netcap` with
+`--pair` on the same two netlists in the work tree, which hold the same capacitors.
 
 | net | Magic total (fF) | klayout-pex total (fF) | Magic to rails | klayout-pex to rails | largest coupling, Magic | largest coupling, klayout-pex |
 |---|---|---|---|---|---|---|
@@ -124,16 +128,23 @@ the bit buses, SUM to OUT).
 
 ### Benches at tt
 
+From the .ci/run of commit 9464831 (its `signoff run` for Magic, its `make kpex-compare` for
+klayout-pex):
+
 | figure | row | Magic | klayout-pex | move |
 |---|---|---|---|---|
-| coef_bits error_pct_fs (% FS) | at most 0.5 | 0.1954 | 0.1499 | -0.0455 |
-| coef_bits dnl_abs_lsb (LSB) | at most 0.5 | 0.1203 | 0.0955 | -0.0248 |
+| coef_bits error_pct_fs (% FS) | at most 0.5 | 0.1954 | 0.1500 | -0.0454 |
+| coef_bits dnl_abs_lsb (LSB) | at most 0.5 | 0.1203 | 0.0951 | -0.0252 |
 | coef_bits offset_mv (mV) | | 0.993 | 0.727 | -0.267 |
 | coef_bits coef_255 | | 0.99407 | 0.99446 | +0.00039 |
 | coef_bits weight7_lsb | | 127.710 | 127.764 | +0.054 |
 | settle t_settle_ns (ns) | at most 200 | 99.63 | 101.87 | +2.24 |
 
-Both meet their rows. The coefficient error moves by 0.0455 % of full scale, more than a tenth
+klayout-pex numbers its unnamed nets differently from run to run, so the wrapped netlist lists
+the same devices in another order, and its figures move in the fourth digit between runs
+(dnl_abs_lsb 0.0951 here, 0.0952 in a run in the work tree). Magic's are the same in every run.
+
+Both meet their rows. The coefficient error moves by 0.045 % of full scale, more than a tenth
 of its margin of 0.305 %. It follows from the capacitances. The error is nearly all gain, and most
 of the gain error is the wiring that C2 gains over C1 for each unit. In phase 2, C2's side gets
 SUM to OUT and CTOP to OUT (99.6 fF under Magic, 104.3 fF under klayout-pex, for 256 units) and

@@ -213,8 +213,8 @@ stretch row kept on signoff/pending. Bit 7's weight against C2 spreads by 0.0395
 against 0.385 % x sqrt(1/128 + 1/256) = 0.0416 % by hand from the kit's MIM mismatch (1 % over the
 square root of the unit's area), a ratio of 0.95, inside the 25 % that shows the mismatch applied
 once. `make mc-spread` makes the same report from the samples of the last `signoff run`. With
-fingers merged the draws change (doc/extraction.md): `make mc-spread` after `signoff run` on the
-merged netlist gives the error 0.271 % (seed 36), the DNL 0.205 LSB (seed 36), an offset mean of
+fingers merged the draws change (doc/extraction.md): `make mc-spread` on the .ci/run of commit 9464831
+gives the error 0.271 % (seed 36), the DNL 0.205 LSB (seed 36), an offset mean of
 1.27 mV and sigma of 2.43 mV, so 8.57 mV, and bit 7's spread 0.0391 % (ratio 0.94).
 
 **Checks on the benches.**
