@@ -80,7 +80,7 @@ build/extracted/magic/%.spice:
 		--to build/extracted/magic --out build/extracted/log/$*
 	test -s $@
 
-build/extracted/%.spice: build/extracted/magic/%.spice dalgrid/extract.py $(VENV)/.done
+build/extracted/%.spice: build/extracted/magic/%.spice dalgrid/extract.py dalgrid/netcap.py $(VENV)/.done
 	$(PYTHON) -m dalgrid.extract $< $@
 
 test: $(VENV)/.done views
@@ -229,7 +229,7 @@ $(KPEX_NETLIST): $(KPEX)/sc_integrator_flat.gds $(KPEX)/venv/.done
 $(KPEX)/wrapped.spice: $(KPEX_NETLIST) build/netlist/sc_integrator.spice dalgrid/kpex.py
 	$(PYTHON) -m dalgrid.kpex wrap $< build/netlist/sc_integrator.spice $@
 
-$(KPEX)/sc_integrator.spice: $(KPEX)/wrapped.spice dalgrid/extract.py
+$(KPEX)/sc_integrator.spice: $(KPEX)/wrapped.spice dalgrid/extract.py dalgrid/netcap.py
 	$(PYTHON) -m dalgrid.extract $< $@
 
 kpex: $(KPEX)/sc_integrator.spice

@@ -7,15 +7,14 @@ everything else are left as they are, because the kit's MIM mismatch does not sc
 """
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from dalgrid.netcap import value as spice_number
+
 TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?([a-z]*)", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -24,10 +23,10 @@ class NetlistError(Exception):
 
 def number(text):
     """A SPICE number such as 0.19p or 2.68u, or None."""
-    match = NUMBER.fullmatch(text)
-    if not match:
+    try:
+        return spice_number(text)
+    except ValueError:
         return None
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
 def same(value):

@@ -51,6 +51,13 @@ def test_swapped_ends_carry_their_areas_with_them():
     assert len(merged(first, areas_not_swapped)) == 2
 
 
+def test_atto_is_a_scale_and_not_a_unit():
+    atto = "X1 OUT G VSS VSS sg13_lv_nmos ad=380000a pd=2.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0"
+    unit = "X2 OUT G VSS VSS sg13_lv_nmos ad=380000 pd=2.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0"
+    assert len(merged(f"X0 OUT G VSS VSS {NMOS}", atto)) == 1
+    assert len(merged(f"X0 OUT G VSS VSS {NMOS}", unit)) == 2
+
+
 def test_numbers_are_compared_by_value():
     other = "X1 OUT G VSS VSS sg13_lv_nmos ad=3.8e-13 pd=2.380u as=0.38p ps=2.38e-6 w=2e-6 l=1u pre_layout=0"
     assert len(merged(f"X0 OUT G VSS VSS {NMOS}", other)) == 1
