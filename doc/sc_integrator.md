@@ -20,7 +20,7 @@ blocks/sc_integrator/sc_integrator.py from five cells of its own:
 | VDD, VSS | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 | VCM | input | 0.6 V for the bottom plates, the top plate in phase 1 and the OTA's + input |
 | VIN | input | 0.3 V to 0.9 V |
-| OUT | output | 0.3 V to 0.9 V |
+| OUT | output | 0.3 V to 0.9 V into 1 pF, the load under which every figure below holds |
 | CLK | input | 2 MHz, 50 % duty; phase 1 while CLK is low, phase 2 while it is high |
 | CODE0 to CODE7 | input | the trim code, CODE7 the MSB, static while integrating |
 | RST | input | high closes the reset switch across C2 |
@@ -92,7 +92,9 @@ corners, the passives set against the transistors).
 Settling is timed from the rising edge of CLK, which leads the internal phase 2 by the clock
 generator's delay, to the last exit of OUT from a band of 0.1 % of the step around its final value
 (benches/settle.py). The bench takes one reset period before each step, so OUT rises from 0.6 V
-to 0.9 V (VIN = 0.3 V) and falls from 0.6 V to 0.3 V (VIN = 0.9 V).
+to 0.9 V (VIN = 0.3 V) and falls from 0.6 V to 0.3 V (VIN = 0.9 V). Every bench loads OUT with
+1 pF. With a few pF more, such as a second integrator's C1 at code 255, the falling full-scale
+step fails the 200 ns limit.
 
 | run | t_settle (ns) | rising step (ns) | falling step (ns) | OUT min / max (V) | falling slope (V/us) |
 |---|---|---|---|---|---|
