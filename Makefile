@@ -28,7 +28,7 @@ each_gds = @status=0; for gds in $^; do echo "$$gds"; $(PYTHON) -m dalgrid.check
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; exit $$status
 
-.PHONY: all check setup views extract merge-check kpex-setup kpex kpex-compare test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units cell-shrink calibrate calibrate-report calibrate-check lean-schedules narrowed-snm bitcell-figures mc mc-spread reltol-check coef-agreement offset-walk crossings ota-slew clock-phases ota-op switch-table bit-weights quantise-figures clean
+.PHONY: all check setup views extract merge-check kpex-setup kpex kpex-compare test signoff own-checks check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units check-cut-inside cell-shrink calibrate calibrate-report calibrate-check lean-schedules narrowed-snm bitcell-figures mc mc-spread reltol-check coef-agreement offset-walk crossings ota-slew clock-phases ota-op switch-table bit-weights quantise-figures clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -112,13 +112,17 @@ check-guard-ring: $(TRANSISTOR_CELLS:%=build/gds/%.gds)
 	$(call each_gds,guard_ring)
 
 # the project's own layout checks, which signoff does not make
-own-checks: check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units
+own-checks: check-dummy-ring check-guard-ring check-substrate-tie check-wide-metal check-mim-units check-cut-inside
 
 check-substrate-tie: $(GDS)
 	$(call each_gds,substrate_tie)
 
 check-wide-metal: $(GDS)
 	$(call each_gds,wide_metal)
+
+# every contact and via inside the layers it joins, because the kit's enclosure rules miss a cut across a metal edge
+check-cut-inside: $(GDS) build/gds/sram_bitcell.gds
+	$(call each_gds,cut_inside)
 
 # settling and bit weights of the extracted integrator, and the OTA's loop gain, at the crossings of the
 # promised range: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, and the passives set

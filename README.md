@@ -15,7 +15,7 @@ On a fresh machine with the PDK in `$PDK_ROOT` (ihp-sg13g2) and KLayout, Magic, 
     make          # build every layout and netlist, then sign off each block
     make check    # the tests, then make
 
-`make check` also runs `make own-checks`, the layout checks that signoff does not make (dummy ring, guard rings, substrate-tie distance, wide-metal spacing, and the size of every MIM unit against the netlist). Outside CI:
+`make check` also runs `make own-checks`, the layout checks that signoff does not make (dummy ring, guard rings, substrate-tie distance, wide-metal spacing, every contact and via inside the layers it joins, and the size of every MIM unit against the netlist). Outside CI:
 
 | target | what it runs |
 |---|---|

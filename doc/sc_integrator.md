@@ -74,7 +74,8 @@ pairs, the top-plate pair and the array's OUT and VCM buses.
 Each transistor group (switch_pairs, top_switches and clock are each an ntap ring of PMOS rows
 below a ptap ring of NMOS rows, with a channel of Metal4 tracks between them, drawn by
 dalgrid.primitives.strip) sits in a guard ring, and `make own-checks` holds the guard rings, the
-array's dummy ring, the 20 um substrate-tie distance and the wide-metal spacing on every layout.
+array's dummy ring, the 20 um substrate-tie distance, the wide-metal spacing and every contact and
+via lying inside the layers it joins, on every layout.
 The cell measures 27,514 um2 in `signoff run`, under the 30,000 um2 of the stretch row.
 
 The SUM shields of the plan (VCM-tied TopMetal1 beside SUM) are not drawn, because SUM runs only
