@@ -111,9 +111,7 @@ def layout(tech):
 
     def stack_to_topmetal1(x, y, metal3=True):
         stack_to_metal5(x, y, metal3)
-        # TopVia1 wants 0.1 um of Metal5 on every side (TV1.c), more than the least-area pad gives
-        rect("Metal5", (x - 400, y - 310, x + 400, y + 310))
-        via("TopVia1", x, y, 420)
+        top.append(caparray.via("topvia1", x, y))
         rect("TopMetal1", (x - 950, y - 950, x + 950, y + 950))
 
     place(cap_array.CELL, "XARRAY", (0, 0))

@@ -7,28 +7,10 @@ inside, so a cut that crosses its metal's edge has no pair to measure and is nev
 import argparse
 import sys
 
-from dalgrid.checks.common import InputError, flat_region, load_cell, places
+from dalgrid.checks.common import InputError, db, flat_region, load_cell, places
+from dalgrid.tech import LAYERS as GDS_LAYERS
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "MIM": (36, 0),
-    "Vmim": (129, 0),
-}
+LAYERS = {name: (number, 0) for name, number in GDS_LAYERS.items()}
 
 # each cut and the layers it must lie inside; a contact lands on Activ or on GatPoly
 PAIRS = [
@@ -53,8 +35,8 @@ PAIRS = [
 
 def judge(regions, cut, landing):
     cuts = regions[cut].merged()
-    land = regions[landing[0]].dup()
-    for name in landing[1:]:
+    land = db.Region()
+    for name in landing:
         land += regions[name]
     outside = cuts.not_inside(land.merged())
     centres = sorted((shape.bbox().center().x, shape.bbox().center().y) for shape in outside.each())
